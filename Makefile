@@ -1,0 +1,67 @@
+# ------------------------------------------------------------------
+# Makefile : build, test and sign-off of kantri and the echo comparator
+# ------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+CELLS    := ec_preamp
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/layout/%.gds)
+
+export PDK_ROOT PDK
+
+.PHONY: all setup netlist layout test signoff check clean
+
+all: netlist layout
+
+# ==================================================================
+# Set-up
+# ==================================================================
+
+setup:
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) -m pip install -q -e '.[test]'
+
+# ==================================================================
+# Netlists
+# ==================================================================
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: design/echo_comparator/%.sch design/echo_comparator/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl "set top_is_subckt 1; set undo_type memory" \
+	  --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
+	@grep -q "^\.subckt $*" $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ==================================================================
+# Layouts
+# ==================================================================
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl design/echo_comparator/sizes.toml
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/$*.tcl < /dev/null > $*.magic.log 2>&1 \
+	  || { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(@D)/$*.magic.log; exit 1; }
+
+# ==================================================================
+# Tests and sign-off
+# ==================================================================
+
+test: setup netlist layout
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup netlist layout
+	signoff run signoff/echo_comparator.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

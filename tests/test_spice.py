@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------
+# test_spice.py : ngspice runner and its failures
+# ------------------------------------------------------------------
+
+import pytest
+
+from kantri import spice
+
+
+def test_typical_section_is_one_lib_line():
+    assert spice.models("tt").startswith(".lib ") and spice.models("tt").rstrip().endswith(" tt")
+
+
+def test_passive_corner_is_swapped_in():
+    text = spice.models("ss", "high")
+    assert "parameters_res_high.spice" in text and "parameters_cap_high.spice" in text
+    assert "res_nom" not in text and "parameters_fet_ss.spice" in text
+
+
+@pytest.mark.parametrize("process, passive", [("nokit", "nom"), ("tt", "nokit")])
+def test_unknown_corner_is_refused(process, passive):
+    with pytest.raises(spice.SpiceError, match="unknown"):
+        spice.models(process, passive)
+
+
+def test_missing_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+        spice.models("tt")
+
+
+def test_kit_not_at_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SpiceError, match="no model library"):
+        spice.models("tt")
+
+
+def test_values_keeps_numbers_and_last_line():
+    log = "gain = 5.4\nnode_v = 3.7e-01\nnode_v = 0.38\nmeas failed!\ntitle = ec preamp\n"
+    assert spice.values(log) == {"gain": 5.4, "node_v": 0.38}
+
+
+def test_run_reads_printed_values(tmp_path):
+    body = "xr a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=27.15\nva a 0 1\n.control\nop\nlet r = 1/abs(i(va))\nprint r\n.endc"
+    found = spice.run(body, tmp_path)
+    assert found["r"] == pytest.approx(2.0e5, rel=0.01)
+
+
+def test_run_fails_on_unknown_model(tmp_path):
+    body = "xm d g 0 0 sky130_fd_pr__nokit w=1 l=1\nvd d 0 1\nvg g 0 1\n.control\nop\n.endc"
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        spice.run(body, tmp_path)
+
+
+def test_run_fails_on_unknown_vector(tmp_path):
+    body = "r1 a 0 1k\nva a 0 1\n.control\nop\nprint v(nokit)\n.endc"
+    with pytest.raises(spice.SpiceError):
+        spice.run(body, tmp_path)
+
+
+def test_run_fails_on_failed_measure(tmp_path):
+    body = "r1 a 0 1k\nva a 0 pwl(0 0 1u 1)\n.control\ntran 10n 1u\nmeas tran t1 when v(a)=2 cross=1\n.endc"
+    with pytest.raises(spice.SpiceError, match="failed"):
+        spice.run(body, tmp_path)

@@ -1,0 +1,50 @@
+# kantri
+
+kantri sizes comparators for the SKY130 low-threshold devices at a 1.2 V supply, and checks each of its predictions against ngspice. It is proved on the echo comparator of a wearable ultrasound bladder monitor, which marks the front-wall and back-wall echoes at the output of the time-gain amplifier so that the wall depth follows from their gap.
+
+The block is built from xschem schematics, Magic layout scripts and ngspice benches. Its first cell, the stage 1 preamp `ec_preamp`, is drawn and laid out; the rest of the block and the sizing engine are being built, and every part that is missing stands as a row in `signoff/pending`.
+
+## 1 Commands
+
+On a fresh machine with the tools of section 2, the two commands below do the whole set-up from the project's root.
+
+| command | what it does |
+|---|---|
+| `make signoff` | installs the Python package, builds every netlist and layout from source, and runs `signoff run signoff/echo_comparator.toml` |
+| `make check` | the same set-up and build, then the tests (`pytest`) and the whole sign-off run |
+
+CI runs `.ci/run`, which calls `make check`, prints `signoff/pending`, and ends with its run time and core count.
+
+## 2 Tools
+
+The project needs the tools below. They are not installed by the project, except the Python packages.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF and the specification rows over corners and mismatch |
+| ngspice 45 | benches, on `libs.tech/combined/sky130.lib.spice` of the sky130A PDK in `$PDK_ROOT` |
+| xschem 3.4 | schematics and their netlists, with the PDK's xschemrc |
+| Magic 8.3, netgen | layout from Tcl scripts; LVS runs inside `signoff` |
+| KLayout | the PDK's DRC deck, inside `signoff` |
+| Python 3.11 | the `kantri` package and its tests (pytest) |
+
+Only the last line of `signoff run`, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is not a sign-off. The configuration is `signoff/echo_comparator.toml`, and it includes the locked specification `signoff/echo_comparator.limits.toml`, which is never edited here.
+
+The brief names spicelib for the ngspice runs. The runs of this release are few and are started by `kantri.spice` directly, so spicelib is not installed yet.
+
+## 3 Layout of the project
+
+The folders are given below.
+
+| folder | contents |
+|---|---|
+| `kantri/` | the Python package: netlist reader, sizes check, ngspice runner |
+| `design/echo_comparator/` | xschem schematics and symbols, and `sizes.toml`, the one source of device sizes |
+| `layout/` | Magic Tcl scripts that draw each cell from `sizes.toml` |
+| `benches/` | ngspice benches run by `signoff`; `benches/study/` holds runs made outside CI |
+| `signoff/` | sign-off configuration, locked specification and the list of open items |
+| `views/` | committed hand-over views (LEF) |
+| `doc/` | cell datasheets and the design review record |
+| `tests/` | pytest tests; `tests/cases/` holds inputs written by the project |
+
+Everything under `build/` is made by the commands above and is never committed.
