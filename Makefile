@@ -11,10 +11,11 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS    := ec_preamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/layout/%.gds)
+VIEWS    := $(CELLS:%=views/%.lef)
 
 export PDK_ROOT PDK
 
-.PHONY: all setup netlist layout test signoff check clean
+.PHONY: all setup netlist layout views test signoff check clean
 
 all: netlist layout
 
@@ -50,6 +51,17 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl design/echo_comparator/sizes.
 	  $(CURDIR)/layout/$*.tcl < /dev/null > $*.magic.log 2>&1 \
 	  || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(@D)/$*.magic.log; exit 1; }
+
+# ==================================================================
+# Views
+# ==================================================================
+# The committed LEF views are refreshed only on request, so that the
+# rebuilt check can catch a layout that moved away from its view.
+
+views: $(VIEWS)
+
+views/%.lef: build/layout/%.gds
+	cp build/layout/$*.lef $@
 
 # ==================================================================
 # Tests and sign-off

@@ -161,8 +161,8 @@ The findings, their fixes and the state of their cover are given in the table be
      - Injection is predicted and proved by transient alone. The sizing report predicts the
        fault-case figure, and a second fault entry names the threshold row.
      - Fault entries on spec:offset and spec:threshold_dnl.
-     - Prediction with offset, kT/C, injection and noise equations. Fault entries with block benches
-       and faults.
+     - Prediction with offset, kT/C, injection and noise equations. Both fault entries are in the
+       sign-off and stand open until the offset and threshold benches exist.
    * - R4
      - Stage 3 rests at its balance point while az is high. At ss_cold out stood at 1.2 V through the
        whole auto-zero, a false echo mark at each transmit.
@@ -225,8 +225,8 @@ The findings, their fixes and the state of their cover are given in the table be
        entry names spec:offset, which a halved A1 breaks. A miss is listed and the design keeps its
        sizes.
      - The two fault entries.
-     - Prediction with stage, speed and switch equations. Fault entries with block benches and
-       faults.
+     - Prediction with stage, speed and switch equations. Both fault entries are in the sign-off
+       and stand open until the delay and offset benches exist.
    * - S4
      - Six fault entries with their rebuilds bring CI to about 187 core-minutes, 95 minutes on 2
        cores.
@@ -253,7 +253,7 @@ The findings, their fixes and the state of their cover are given in the table be
      - A third delay holds all outputs low after the DAC step, for longer than the worst settling at
        code 1.
      - Mismatch-sampled bench that checks for no output pulse after az.
-     - Not built (release timing and stage 3 do not exist yet). Open row of the sign-off.
+     - Not built (release timing and stage 3 do not exist yet). Open row ``no_false_mark``.
    * - C2
      - A 30 mV, 2.25 MHz ring-down at release is partly stored on Cin, since stage 1 tracks with
        Cin / (gm + 1/R), about 80 ns. Up to about 20 mV of false offset results, and at code 3 one
@@ -262,7 +262,8 @@ The findings, their fixes and the state of their cover are given in the table be
      - The port table limits the differential input from several time constants before az falls
        until stage 2 opens.
      - Bench case with a decaying tail at that limit.
-     - See section 3.
+     - Held for stage 1 (section 3). Limit written in the port table of ``ec_preamp``. Open row
+       ``live_release`` until stage 2 and the release timing exist.
    * - C3
      - thr is static in use. If the DAC drivers lacked az gating, auto-zero would store the step and
        the threshold would read about 0 mV, yet a bench that auto-zeroes once at code 0 and steps the
@@ -271,7 +272,8 @@ The findings, their fixes and the state of their cover are given in the table be
      - The threshold bench sets each code before az rises, runs a full auto-zero and release, and
        then finds the trip point with thr static.
      - Threshold bench.
-     - Not built. The rule is written into the threshold bench's description. Open row.
+     - Not built. The rule is written into the threshold rows' open entries. Open rows
+       ``threshold_*``.
    * - C4
      - The replica loop holds I R and the tails follow 1/R. ngspice does not apply the card's tc1
        (about -2.5e-3 per K). From 27 C to 125 C the real tails rise by about 1.32, and a design at
@@ -279,18 +281,51 @@ The findings, their fixes and the state of their cover are given in the table be
      - high
      - The optimiser's resistor table applies the card's coefficient.
      - Current and delay benches with R scaled at -40 C and 125 C, held to 40 uA and 25 ns.
-     - Not built (replica loop and current bench). Open row. See section 4.
+     - Held (section 4). Not built (replica loop and current bench). Open study row.
 
 3 Stage 1 with a live input at release
 ======================================
 
-This section holds the measured figures of case C2 for ``ec_preamp``.
+Case C2 was run on ``ec_preamp`` alone at tt (run L1, ``signoff sim
+signoff/echo_comparator.toml live_release --schematic --corner tt``). Eight copies of the stage
+released at eight phases of a 30 mV, 2.25 MHz tone held up to 17.2 mV between their gates, which
+confirms the case for stage 1. An AC run of the stage in auto-zero predicts 17.7 mV from the
+tracking error at that frequency.
 
-.. figures to be added from the run
+In the block, stage 2 is still in auto-zero when stage 1 opens, so it stores and cancels this
+error. The input at the moment stage 2 opens is stored one for one, which is where the limit of
+the port table applies (0.2 mV of change). The row ``live_release`` holds the offset of path P
+with a decaying tail at that limit to the offset limit of the specification.
 
 4 Resistor temperature coefficient
 ==================================
 
-This section holds the measured note of case C4.
+Case C4 was run on ``ec_preamp`` with the ideal stand-in for the replica loop (run T1,
+``python3 benches/study/resistor_tc.py``). Every xhigh poly body of the stage and the stand-in was
+scaled by the card's coefficient (tc1 = -1.47e-3 - 5e-7 rs per K, tc2 = 2.7e-6 per K2, tnom =
+25 C). The figures are given below.
 
-.. figures to be added from the run
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 22 22
+
+   * - corner
+     - R factor
+     - tail, ngspice (uA)
+     - tail, R scaled (uA)
+     - ratio (hand 1 / factor)
+   * - ff_hot
+     - 0.795
+     - 4.63
+     - 5.81
+     - 1.255 (1.258)
+   * - ss_cold
+     - 1.182
+     - 3.01
+     - 2.57
+     - 0.853 (0.846)
+
+The case holds. With the loop holding I R, each tail follows 1 / R, so at 125 C the tails draw
+about a quarter more than the simulated rows show, and at -40 C about 15 % less, which slows
+every stage. The current and delay rows therefore need the same scaling before they count as met
+(open row ``study:resistor_tc``).
