@@ -41,7 +41,7 @@ The ports are given below in the order of the subcircuit.
    * - inp, inn
      - input
      - bottom plates of Cin. ``inp - inn`` must stay within 0.2 mV of its settled value at the
-       moment stage 2 of the path opens (section 7)
+       moment stage 2 of the path opens (section 8)
    * - az
      - input
      - high to auto-zero (switches closed), low to hold and amplify
@@ -167,12 +167,66 @@ there is 0.347 V rather than 0.4 V, because the stand-in's replica runs at a VSD
 tail at 0.16 V, and channel-length modulation gives the tail 13 % less current than the replica
 (5 % at tt). The gain is lowest at ff_hot (4.50).
 
-5 Checks against hand calculation
+5 Switches
+==========
+
+The bench ``switch`` (``benches/switch_op.sp``) holds three copies of the stage at DC. In the
+first, 10 nA is fed into each gate in auto-zero and returns through the closed switch. In the
+other two the stage is released and the gate is forced to the node level (hold) or to -0.16 V,
+where a rail-to-rail overload takes it, and the forcing source reads the current. The figures
+below are from the extracted netlist, run W1 (``signoff sim signoff/echo_comparator.toml switch``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - Ron (kohm)
+     - hold (pA)
+     - overload (nA)
+     - node (V)
+   * - tt
+     - 48.4
+     - 0.38
+     - 0.018
+     - 0.380
+   * - ss_cold
+     - 60.8
+     - 0.38
+     - 0.0003
+     - 0.348
+   * - ss_hot
+     - 70.1
+     - 7.44
+     - 0.63
+     - 0.388
+   * - ff_cold
+     - 33.7
+     - 0.38
+     - 0.0008
+     - 0.375
+   * - ff_hot
+     - 38.5
+     - 7.44
+     - 1.23
+     - 0.395
+
+The on-resistance is highest at ss_hot, not at ss_cold, because mobility falls with temperature
+faster than the threshold. With the feedback of the stage the auto-zero time constant is
+Cin (Ron + R) / (1 + A1), about 95 ns at tt and 130 ns at ss_hot, so a 1 us az is 7 to 10 time
+constants. Below 125 C the hold figure is ngspice's gmin (1e-12 S) times 0.38 V, so it is a floor
+of the simulator rather than a leakage. At 125 C the junctions leak 7.4 pA from each gate, which
+moves both gates by 1.1 mV in a 400 us hold. That drift is common to both gates, and only its
+mismatch reaches the trip point, which the drift row of the block measures. At ff_hot an overload
+that holds a gate at -0.16 V draws 1.2 nA, which moves that gate by 0.45 mV for each microsecond.
+
+6 Checks against hand calculation
 =================================
 
-The test ``tests/test_preamp_bench.py`` runs the bench on the schematic netlist at tt, 27 C, with
-the operating point of the pair read at the end, and compares each kind of figure of section 4
-with a hand calculation. The figures of its run are given below.
+The tests in ``tests/test_preamp_bench.py`` run the benches ``preamp`` and ``switch`` on the
+schematic netlist at tt, 27 C, with the operating points of the devices read at the end, and
+compare each kind of figure of sections 4 and 5 with a hand calculation or a second run. The
+figures of one run of the tests are given below.
 
 .. list-table::
    :header-rows: 1
@@ -202,11 +256,24 @@ with a hand calculation. The figures of its run are given below.
      - replica current 2 x 0.4 V / R = 4.00 uA, less a few percent
      - 4.00 uA
      - 3.78 uA
+   * - switch Ron
+     - 1 / gds of the closed switch at its operating point
+     - 47.9 kohm
+     - 48.7 kohm
+   * - hold current
+     - gmin x 0.38 V
+     - 0.38 pA
+     - 0.38 pA
+   * - overload current
+     - a lone nfet_01v8 of the same size, source at -0.16 V
+     - 16.3 pA
+     - 17.6 pA
 
-The bands of the test are 10 % on the gain, 2 % on the node, 5 mV on the voltages and 0.85 to 1.0
-of the replica current on the tail. Each band catches a factor of 2 or a swapped sign.
+The bands of the test are 10 % on the gain, 2 % on the node, 5 mV on the voltages, 0.85 to 1.0
+of the replica current on the tail, 5 % on Ron and the hold current, and 10 % on the overload
+current. Each band catches a factor of 2 or a swapped sign.
 
-6 Layout
+7 Layout
 ========
 
 The cell is 88.44 um by 44.08 um (3898 um2, run S1 below). The eight Cin squares form a 2 x 4
@@ -225,7 +292,7 @@ Note that the gp route runs round the outside of the array and carries 13.6 fF t
 6.8 fF on gn, in the extraction of run S1. That is 0.2 % of Cin. The auto-zero cancels it as an
 offset, but the threshold DAC of the path will see a 0.2 % difference of LSB between the gates.
 
-7 Live input at release
+8 Live input at release
 =======================
 
 The bench ``live_release`` (``benches/preamp_live_release.sp``) releases eight copies of the stage
@@ -240,12 +307,12 @@ In the block, stage 2 is still in auto-zero when stage 1 opens, so stage 2 store
 error. What remains is the input at the moment stage 2 opens, which adds to the offset one for
 one. The port limit of section 2 keeps that under 0.2 mV.
 
-8 Not characterised yet
+9 Not characterised yet
 =======================
 
 The following have not been run on this cell: mismatch (the offset of this stage is cancelled by
-stage 2, and the block's offset rows sample it), noise, the switch on-resistance and off-current
-at their worst corners, the res corners against the opposite transistor corners, the supply range
-of 1.14 V to 1.26 V, and any bench with the real replica-loop bias. The xhigh poly's temperature
+stage 2, and the block's offset rows sample it), noise, the res corners against the opposite
+transistor corners, the supply range of 1.14 V to 1.26 V, and any bench with the real replica-loop
+bias. The xhigh poly's temperature
 coefficient is not applied by ngspice. A study run with it applied is reported in the design
 review record, section 4.

@@ -133,3 +133,49 @@ def test_live_release_matches_tracking_error(tmp_path):
     small = spice.run(AC_DECK, tmp_path / "ac", includes=[NETLIST])
     predicted = 30.0 * small["miss"]
     assert math.cos(math.pi / 8) * 0.97 < tone["worst_mv"] / predicted < 1.03, (tone["worst_mv"], predicted)
+
+
+# ==================================================================
+# Switch on and off, against the device alone
+# ==================================================================
+
+SWITCH_PROBES = """
+let gds_kohm = 1/@m.xon.xs1.msky130_fd_pr__nfet_01v8[gds]/1e3
+print gds_kohm
+"""
+LONE = """
+xlone dl 0 sl 0 sky130_fd_pr__nfet_01v8 w={w} l={l}
+vdl   dl 0 {node}
+vsl   sl 0 -0.16
+.control
+op
+let lone_na = abs(i(vdl))*1e9
+print lone_na
+.endc
+"""
+
+
+@pytest.fixture(scope="module")
+def switch(tmp_path_factory):
+    assert NETLIST.is_file(), "run make netlist first"
+    body = body_of("switch_op.sp").replace(".endc", SWITCH_PROBES + ".endc")
+    return spice.run(body, tmp_path_factory.mktemp("switch"), "tt", 27.0, includes=[NETLIST])
+
+
+def test_switch_resistance_is_its_conductance(switch):
+    # 10 nA through the closed switch against 1 / gds of its own operating
+    # point; a wrong test current or a swapped sense misses by far more.
+    assert 10.0 < switch["ron_kohm"] < 200.0
+    assert switch["ron_kohm"] == pytest.approx(switch["gds_kohm"], rel=0.05)
+
+
+def test_hold_current_at_room_is_the_gmin_floor(switch):
+    # At 27 C the junctions leak less than ngspice's gmin (1e-12 S) passes,
+    # so the hold figure reads gmin times the 0.38 V across it.
+    assert switch["hold_pa"] == pytest.approx(1e-12 * 0.38 * 1e12, rel=0.05)
+
+
+def test_overload_current_matches_a_lone_device(switch, sizes, tmp_path):
+    group = sizes["switch"]
+    lone = spice.run(LONE.format(w=group["w"], l=group["l"], node=switch["node_v"]), tmp_path, "tt", 27.0)
+    assert switch["overload_na"] == pytest.approx(lone["lone_na"], rel=0.10)
