@@ -6,15 +6,10 @@
 .param vcm=0.6 amp=30m freq=2.25meg
 
 * ==================================================================
-* Supplies and replica stand-in
+* Supplies and bias stand-in
 * ==================================================================
 vsup  vdd   0 {vdd}
-xrep  rep   vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4
-xrr1  rep   0    0   sky130_fd_pr__res_xhigh_po_0p35 l=27.15
-xrr2  rep   0    0   sky130_fd_pr__res_xhigh_po_0p35 l=27.15
-bamp  vbpx  0    v=0.6+0.6*tanh(200*(v(rep)-v(vdd)/3))
-rbp   vbpx  vbp  1meg
-cbp   vbp   0    10p
+xbias vdd   vbp  bias_standin
 
 * ==================================================================
 * Tone and staggered releases

@@ -12,6 +12,7 @@ from kantri import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/netlist/ec_preamp.spice"
+STANDIN = ROOT / "benches/bias_standin.sp"
 DEVICE = "@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt"
 BOLTZMANN, CHARGE = 1.380649e-23, 1.602176634e-19
 
@@ -23,14 +24,14 @@ let gds_id = abs({DEVICE}[gds]/{DEVICE}[id])
 let cgg_id = abs({DEVICE}[cgg]/{DEVICE}[id])
 let vsg    = abs({DEVICE}[vgs])
 meas tran i_load find i(vrchk) at=3.45u
-meas tran i_replica find i(vreplica) at=1.95u
+meas tran v_replica find v(xbias.rep) at=1.95u
 let r_load = 1/abs(i_load)
 print gm_id
 print gds_id
 print cgg_id
 print vsg
 print r_load
-print i_replica
+print v_replica
 """
 LOAD = "xrchk rchk 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={l}\nvrchk rchk 0 1\n"
 
@@ -49,10 +50,8 @@ def sizes():
 def bench(tmp_path_factory, sizes):
     assert NETLIST.is_file(), "run make netlist first"
     body = body_of("preamp_op.sp").replace(".endc", PROBES + ".endc")
-    body = body.replace("xrep  rep ", "xrep  repd")
-    body = body.replace("xrr1  rep ", "vreplica repd rep 0\nxrr1  rep ")
     body = LOAD.format(l=sizes["load"]["l"]) + body
-    return spice.run(body, tmp_path_factory.mktemp("preamp"), "tt", 27.0, includes=[NETLIST])
+    return spice.run(body, tmp_path_factory.mktemp("preamp"), "tt", 27.0, includes=[NETLIST, STANDIN])
 
 
 def cin_farad(sizes):
@@ -93,8 +92,8 @@ def test_tail_copies_the_replica(bench):
     # The stand-in servoes the replica to vdd / 3 across two loads, so it
     # carries 2 (vdd / 3) / R. The tail sees a lower VSD and gives a few
     # percent less through channel-length modulation.
-    replica = 2 * 0.4 / bench["r_load"]
-    assert abs(bench["i_replica"]) == pytest.approx(replica, rel=0.02)
+    assert bench["v_replica"] == pytest.approx(0.4, rel=0.01)
+    replica = 2 * bench["v_replica"] / bench["r_load"]
     assert 0.85 < bench["tail_ua"] * 1e-6 / replica < 1.0
 
 
@@ -104,12 +103,7 @@ def test_tail_copies_the_replica(bench):
 
 AC_DECK = """
 vsup  vdd   0 {vdd}
-xrep  rep   vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4
-xrr1  rep   0    0   sky130_fd_pr__res_xhigh_po_0p35 l=27.15
-xrr2  rep   0    0   sky130_fd_pr__res_xhigh_po_0p35 l=27.15
-bamp  vbpx  0    v=0.6+0.6*tanh(200*(v(rep)-v(vdd)/3))
-rbp   vbpx  vbp  1meg
-cbp   vbp   0    10p
+xbias vdd   vbp  bias_standin
 vaz   az    0    {vdd}
 vcm   cm    0    0.6
 vinp  inp   cm   dc 0 ac 0.5
@@ -129,8 +123,8 @@ def test_live_release_matches_tracking_error(tmp_path):
     # so the charge held at release is (H - 1) times the input then.
     # The worst of eight release phases lies within cos(pi / 8) of that.
     assert NETLIST.is_file(), "run make netlist first"
-    tone = spice.run(body_of("preamp_live_release.sp"), tmp_path / "tran", includes=[NETLIST])
-    small = spice.run(AC_DECK, tmp_path / "ac", includes=[NETLIST])
+    tone = spice.run(body_of("preamp_live_release.sp"), tmp_path / "tran", includes=[NETLIST, STANDIN])
+    small = spice.run(AC_DECK, tmp_path / "ac", includes=[NETLIST, STANDIN])
     predicted = 30.0 * small["miss"]
     assert math.cos(math.pi / 8) * 0.97 < tone["worst_mv"] / predicted < 1.03, (tone["worst_mv"], predicted)
 
@@ -159,7 +153,7 @@ print lone_na
 def switch(tmp_path_factory):
     assert NETLIST.is_file(), "run make netlist first"
     body = body_of("switch_op.sp").replace(".endc", SWITCH_PROBES + ".endc")
-    return spice.run(body, tmp_path_factory.mktemp("switch"), "tt", 27.0, includes=[NETLIST])
+    return spice.run(body, tmp_path_factory.mktemp("switch"), "tt", 27.0, includes=[NETLIST, STANDIN])
 
 
 def test_switch_resistance_is_its_conductance(switch):

@@ -33,6 +33,7 @@ def scaled(text, ratio):
 
 def main():
     netlist = (ROOT / "build/netlist/ec_preamp.spice").read_text()
+    standin = (ROOT / "benches/bias_standin.sp").read_text()
     bench = (ROOT / "benches/preamp_op.sp").read_text().splitlines()[1:]
     body = "\n".join(line for line in bench if line.strip().lower() != ".end")
     print(f"{'corner':<8} {'R factor':>8} {'tail ua':>9} {'tail ua, R scaled':>18} {'ratio':>6}")
@@ -44,8 +45,9 @@ def main():
                 run = Path(folder, f"{name}_{tag}")
                 run.mkdir()
                 (run / "dut.spice").write_text(scaled(netlist, scale))
-                values = spice.run(scaled(body, scale), run, process, temp, passive=passive,
-                                   includes=[run / "dut.spice"])
+                (run / "standin.sp").write_text(scaled(standin, scale))
+                values = spice.run(body, run, process, temp, passive=passive,
+                                   includes=[run / "dut.spice", run / "standin.sp"])
                 found.append(values["tail_ua"])
             print(f"{name:<8} {ratio:>8.3f} {found[0]:>9.2f} {found[1]:>18.2f} {found[1] / found[0]:>6.3f}")
 
