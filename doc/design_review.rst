@@ -102,8 +102,9 @@ The findings, their fixes and the state of their cover are given in the table be
        ff_hot is an optimiser constraint.
      - Drift bench at ss_hot and ff_hot. Threshold bench at ff_hot with the staircase held for its
        full length.
-     - Switch part with bias cell and layout check. Drift and threshold benches with block benches
-       and faults.
+     - The ``switch`` bench gives the hold current at the five corners now. At 125 C it is 7.4 pA
+       of junction leakage, not 0.4 pA, or 1.1 mV of common droop in 400 us (datasheet of
+       ``ec_preamp``, section 5). Drift and threshold benches with block benches and faults.
    * - L3
      - With the node near vdd, a 0.28 V upward excursion forward-biases the PMOS switch. The gate
        loses 0.4 V to 0.6 V and the block is blind until the next az.
