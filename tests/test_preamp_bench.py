@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from kantri import spice
+from kantri.netlist import devices
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/netlist/ec_preamp.spice"
@@ -173,3 +174,28 @@ def test_overload_current_matches_a_lone_device(switch, sizes, tmp_path):
     group = sizes["switch"]
     lone = spice.run(LONE.format(w=group["w"], l=group["l"], node=switch["node_v"]), tmp_path, "tt", 27.0)
     assert switch["overload_na"] == pytest.approx(lone["lone_na"], rel=0.10)
+
+
+# ==================================================================
+# Stand-in sizes
+# ==================================================================
+
+def test_standin_copies_the_tail_and_loads(sizes):
+    # The stand-in repeats the tail and load sizes in its own deck, so a
+    # new entry of the sizes file must reach it too.
+    found = {device.name.lower(): device for device in devices(STANDIN)}
+    replica = found["xrep"]
+    assert replica.model == sizes["tail"]["model"]
+    assert float(replica.params["w"]) == sizes["tail"]["w"]
+    assert float(replica.params["l"]) == sizes["tail"]["l"]
+    assert int(replica.params["m"]) == sizes["tail"]["units"] * sizes["tail"]["devices"]
+    for name in ("xrr1", "xrr2"):
+        assert found[name].model == sizes["load"]["model"]
+        assert float(found[name].params["l"]) == sizes["load"]["l"]
+
+
+def test_standin_check_sees_a_changed_load(sizes, tmp_path):
+    changed = tmp_path / "standin.sp"
+    changed.write_text(STANDIN.read_text().replace("l=27.15", "l=27.5", 1))
+    loads = [device for device in devices(changed) if device.name.lower() in ("xrr1", "xrr2")]
+    assert any(float(device.params["l"]) != sizes["load"]["l"] for device in loads)
