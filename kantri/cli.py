@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from kantri import sizes
+from kantri import layout_check, sizes
 from kantri.netlist import NetlistError
 
 
@@ -22,6 +22,30 @@ def check_sizes(arguments):
     return 1 if problems else 0
 
 
+def check_layout(arguments):
+    try:
+        config = layout_check.load_config(arguments.config)
+    except layout_check.LayoutCheckError as error:
+        print(f"check-layout: {error}", file=sys.stderr)
+        return 2
+
+    status = 0
+    for gds in arguments.gds:
+        try:
+            cell, problems = layout_check.check(gds, config, arguments.sizes)
+        except (layout_check.LayoutCheckError, sizes.SizesError) as error:
+            print(f"check-layout: {error}", file=sys.stderr)
+            print(f"check-layout {gds}: FAIL, not checked")
+            status = 2
+            continue
+        for line in problems:
+            print(line)
+        print(f"check-layout {cell}: " + ("FAIL" if problems else "pass"))
+        if problems:
+            status = max(status, 1)
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kantri")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -32,6 +56,12 @@ def main(argv=None):
     check.add_argument("--schematic", required=True)
     check.add_argument("--layout", required=True)
     check.set_defaults(run=check_sizes)
+
+    check = commands.add_parser("check-layout", help="guard rings and pair dummies on cell GDS")
+    check.add_argument("gds", nargs="+")
+    check.add_argument("--config", default="layout/check_layout.toml")
+    check.add_argument("--sizes", default="design/echo_comparator/sizes.toml")
+    check.set_defaults(run=check_layout)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

@@ -80,3 +80,62 @@ def devices(path, prefix="sky130_fd_pr__"):
             raise NetlistError(f"{path}:{line_number}: instance {words[0]} has no terminal list")
         found.append(Device(words[0], words[at], words[1:at], params, line_number))
     return found
+
+
+# ==================================================================
+# Loop break
+# ==================================================================
+
+def break_gate(text, cell, net, model, port):
+    """The netlist with the gate of one device moved from net to a new port.
+
+    The device is the one instance of model inside subcircuit cell whose
+    gate is on net and whose drain and source are not shorted to it.
+    The new port is added at the end of the subcircuit's port list, after
+    net itself where net was an inner node, so a bench can drive that
+    gate apart from net and read the loop gain round the break. None or
+    several such devices is an error.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    header = end = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if header is None and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            header = index
+        elif header is not None and words[0].lower() == ".ends":
+            end = index
+            break
+    if header is None or end is None:
+        raise NetlistError(f"no subcircuit {cell} in the netlist")
+    ports = lines[header].split()[2:]
+    if port in ports:
+        raise NetlistError(f"subcircuit {cell} already has a port {port}")
+
+    chosen = []
+    for index in range(header + 1, end):
+        words = lines[index].split()
+        if not words or words[0][0].lower() != "x" or model not in words:
+            continue
+        at = words.index(model)
+        terminals = words[1:at]
+        if len(terminals) != 4:
+            raise NetlistError(f"instance {words[0]} of {model} has {len(terminals)} terminals, not 4")
+        drain, gate, source, _ = terminals
+        if gate == net and net not in (drain, source) and drain != source:
+            chosen.append(index)
+    if len(chosen) != 1:
+        raise NetlistError(f"{len(chosen)} instances of {model} in {cell} have their gate on {net}; one is needed")
+
+    words = lines[chosen[0]].split()
+    words[2] = port
+    lines[chosen[0]] = " ".join(words)
+    lines[header] += f" {port}" if net in ports else f" {net} {port}"
+    return "\n".join(lines) + "\n"

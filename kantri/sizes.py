@@ -11,7 +11,7 @@ from kantri.netlist import NetlistError, devices, number
 KEYS = {"model": str, "w": (int, float), "l": (int, float), "units": int, "devices": int}
 
 # Resistor bodies are compared by length, because the model fixes the width.
-FIXED_WIDTH = {"sky130_fd_pr__res_xhigh_po_0p35": 0.35}
+FIXED_WIDTH = {"sky130_fd_pr__res_high_po_0p35": 0.35, "sky130_fd_pr__res_xhigh_po_0p35": 0.35}
 
 
 class SizesError(Exception):

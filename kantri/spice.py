@@ -34,28 +34,34 @@ def kit_root():
 
 
 def models(process, passive="nom", mismatch=False):
-    """The .lib line of a process corner, with the passive corner swapped in when asked."""
+    """The include lines of a process corner, with the passive corner swapped in when asked."""
     if process not in PROCESSES:
         raise SpiceError(f"unknown process corner '{process}' (one of {', '.join(PROCESSES)})")
     if passive not in PASSIVES:
         raise SpiceError(f"unknown passive corner '{passive}' (one of {', '.join(PASSIVES)})")
     library = kit_root()
     section = process + ("_mm" if mismatch else "")
-    if passive == "nom":
-        return f".lib {library} {section}\n"
 
+    # The section is written out file by file, because ngspice loads the
+    # kit that way in a fraction of a second against several through .lib.
     # The kit pairs its res and cap corners with typical devices only, so
-    # the section is written out with the passive files replaced.
+    # the passive files are swapped in here.
     text = library.read_text()
-    body = re.search(rf"^\.lib {section}\s*$(.*?)^\.endl", text, re.S | re.M)[1]
+    found = re.search(rf"^\.lib {section}\s*$(.*?)^\.endl", text, re.S | re.M)
+    if not found:
+        raise SpiceError(f"{library} has no section {section}")
     lines = []
-    for line in body.splitlines():
+    for line in found[1].splitlines():
         words = line.split()
         if words and words[0] == ".include":
             name = words[1].strip("\"'")
-            name = name.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
-            name = name.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")
-            lines.append(f".include {library.parent / name}")
+            if passive != "nom":
+                name = name.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
+                name = name.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")
+            path = library.parent / name
+            if not path.is_file():
+                raise SpiceError(f"corner file {path} is missing")
+            lines.append(f".include {path}")
         elif words and words[0].startswith("."):
             lines.append(line)
     return "\n".join(lines) + "\n"
@@ -65,12 +71,19 @@ def run(body, folder, process="tt", temp=27.0, vdd=1.2, passive="nom", includes=
     """Run one deck in its own folder. Returns {name: value} of its 'name = value' lines."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     head = models(process, passive)
     head += f".temp {temp}\n.param vdd={vdd}\n"
     head += "".join(f'.include "{Path(path).resolve()}"\n' for path in includes)
     deck = folder / "deck.sp"
     deck.write_text(f"* kantri run at {process} {temp} C\n{head}{body}\n.end\n")
+    return values(execute(deck, timeout))
+
+
+def execute(deck, timeout=600):
+    """Run a written deck in its own folder, one thread. Returns the log; any failure raises."""
+    deck = Path(deck)
+    folder = deck.parent
+    (folder / ".spiceinit").write_text(SPICEINIT)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                               text=True, timeout=timeout, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
@@ -79,12 +92,12 @@ def run(body, folder, process="tt", temp=27.0, vdd=1.2, passive="nom", includes=
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from None
     log = done.stdout + done.stderr
-    (folder / "deck.out").write_text(log)
+    deck.with_suffix(".out").write_text(log)
     failures = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
     if done.returncode != 0 or failures:
         reason = failures[0] if failures else f"exit code {done.returncode}"
         raise SpiceError(f"ngspice failed in {folder}: {reason}")
-    return values(log)
+    return log
 
 
 def values(log):

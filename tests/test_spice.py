@@ -7,8 +7,10 @@ import pytest
 from kantri import spice
 
 
-def test_typical_section_is_one_lib_line():
-    assert spice.models("tt").startswith(".lib ") and spice.models("tt").rstrip().endswith(" tt")
+def test_typical_section_is_written_out():
+    text = spice.models("tt")
+    assert ".lib" not in text and "parameters_fet_tt.spice" in text
+    assert "rescap/res_typical__cap_typical.spice" in text and "parameters_res_nom.spice" in text
 
 
 def test_passive_corner_is_swapped_in():
@@ -41,9 +43,10 @@ def test_values_keeps_numbers_and_last_line():
 
 
 def test_run_reads_printed_values(tmp_path):
-    body = "xr a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=27.15\nva a 0 1\n.control\nop\nlet r = 1/abs(i(va))\nprint r\n.endc"
+    # 325 ohm/sq over 0.326 um of effective width, plus one contact head
+    body = "xr a 0 0 sky130_fd_pr__res_high_po_0p35 l=25.2\nva a 0 1\n.control\nop\nlet r = 1/abs(i(va))\nprint r\n.endc"
     found = spice.run(body, tmp_path)
-    assert found["r"] == pytest.approx(2.0e5, rel=0.01)
+    assert found["r"] == pytest.approx(325 / 0.326 * 25.447 + 720, rel=0.02)
 
 
 def test_run_fails_on_unknown_model(tmp_path):

@@ -1,0 +1,6 @@
+# ------------------------------------------------------------------
+# not_transistor.toml : layout check naming a capacitor as a pair
+# ------------------------------------------------------------------
+
+[ec_preamp]
+pairs = ["cin"]

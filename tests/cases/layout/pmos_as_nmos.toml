@@ -1,0 +1,6 @@
+# ------------------------------------------------------------------
+# pmos_as_nmos.toml : layout check naming a PMOS group as nmos
+# ------------------------------------------------------------------
+
+[ec_preamp]
+nmos = ["pair"]
