@@ -8,14 +8,14 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-CELLS    := ec_preamp
+CELLS    := ec_preamp ec_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/layout/%.gds)
 VIEWS    := $(CELLS:%=views/%.lef)
 
 export PDK_ROOT PDK
 
-.PHONY: all setup netlist layout views test signoff check clean
+.PHONY: all setup netlist layout check-layout views test signoff check clean
 
 all: netlist layout
 
@@ -45,8 +45,11 @@ build/netlist/%.spice: design/echo_comparator/%.sch design/echo_comparator/%.sym
 
 layout: $(LAYOUTS)
 
+# Magic exits 0 even when a script stops on an error, so the old GDS is
+# removed first and its absence afterwards is the failure.
 build/layout/%.gds: layout/%.tcl layout/common.tcl design/echo_comparator/sizes.toml
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/$*.tcl < /dev/null > $*.magic.log 2>&1 \
 	  || { tail -20 $*.magic.log; exit 1; }
@@ -67,7 +70,11 @@ views/%.lef: build/layout/%.gds
 # Tests and sign-off
 # ==================================================================
 
-test: setup netlist layout
+check-layout: layout
+	$(PYTHON) -m kantri check-layout --config layout/check_layout.toml \
+	  --sizes design/echo_comparator/sizes.toml $(LAYOUTS)
+
+test: setup netlist layout check-layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup netlist layout

@@ -4,7 +4,7 @@
 
 namespace eval layout {
     variable grid 0.005
-    namespace export rect hline vline mcon via1 via2 via3
+    namespace export rect hline vline mcon via1 via2 via3 transistor unit field dummy_cap
 }
 
 # ==================================================================
@@ -109,8 +109,12 @@ proc layout::place {cell x0 y0 x y {orientation 0}} {
 # ==================================================================
 # Contacts
 # ==================================================================
+# Each cut is centred on the grid first, so that snapping its edges
+# can't leave it 5 nm under its minimum size.
 
 proc layout::mcon {x y {direction horizontal}} {
+    set x [snap $x]
+    set y [snap $y]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     if {$direction eq "horizontal"} {
         rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
@@ -120,21 +124,74 @@ proc layout::mcon {x y {direction horizontal}} {
 }
 
 proc layout::via1 {x y} {
+    set x [snap $x]
+    set y [snap $y]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect m1   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m2   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 proc layout::via2 {x y} {
+    set x [snap $x]
+    set y [snap $y]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m2   [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
     rect m3   [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
 }
 
 proc layout::via3 {x y} {
+    set x [snap $x]
+    set y [snap $y]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m3   [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
     rect m4   [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+}
+
+# ==================================================================
+# Devices
+# ==================================================================
+
+# Generator cell of a sizes.toml group, with its own generator options.
+proc layout::device {sizes group args} {
+    set model [size $sizes $group model]
+    set width [size $sizes $group w]
+    set length [size $sizes $group l]
+    return [magic::gencell_makecell sky130::$model w $width l $length {*}$args]
+}
+
+# Gate centre and half width, diffusion half length, source and drain
+# strip offset, and gate pad offset and half sizes of a one finger
+# transistor cell, measured on its layers.
+proc layout::transistor {cell gate diffusion_contact} {
+    lassign [extent $cell $gate] x1 y1 x2 y2
+    lassign [extent $cell $diffusion_contact] cx1 cy1 cx2 cy2
+    lassign [extent $cell pc] px1 py1 px2 py2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    return [dict create cell $cell x $x y $y \
+        half_width  [expr {($y2 - $y1) / 2.0}] \
+        diffusion   [expr {$cx2 - $x + 0.06}] \
+        strip       [expr {$cx2 - $x - 0.085}] \
+        pad         [expr {($py1 + $py2) / 2.0 - $y}] \
+        pad_half_x  [expr {($px2 - $px1) / 2.0 + 0.06}] \
+        pad_half_y  [expr {($py2 - $py1) / 2.0 + 0.03}]]
+}
+
+proc layout::unit {info x y} {
+    place [dict get $info cell] [dict get $info x] [dict get $info y] $x $y
+}
+
+proc layout::field {info key} {
+    return [dict get $info $key]
+}
+
+# Shorts the strips and gate of a dummy on its gate pad side.
+proc layout::dummy_cap {info x y} {
+    set reach [expr {[field $info strip] + 0.115}]
+    set pad_y [expr {$y + [field $info pad]}]
+    set pad_edge [expr {$pad_y + ($pad_y > $y ? 1 : -1) * [field $info pad_half_y]}]
+    set strip_end [expr {$y + ($pad_y > $y ? 1 : -1) * ([field $info half_width] - 0.2)}]
+    rect m1 [expr {$x - $reach}] $pad_edge [expr {$x + $reach}] $strip_end
 }
 
 # ==================================================================
@@ -183,4 +240,35 @@ proc layout::pin {name layer index class use x1 y1 x2 y2} {
 proc layout::tag {name layer x1 y1 x2 y2} {
     area $x1 $y1 $x2 $y2
     label $name c $layer
+}
+
+# ==================================================================
+# Outputs
+# ==================================================================
+
+# Writes the cell's views and runs Magic's full DRC on it. Extraction
+# comes before the GDS because after gds write or a change of DRC style
+# Magic no longer extracts the poly resistors.
+proc layout::finish {cell} {
+    select top cell
+    puts "$cell bounding box [box values]"
+    writeall force $cell {*}[cellname list children $cell]
+    extract all
+    ext2spice hierarchy off
+    ext2spice format ngspice
+    ext2spice cthresh infinite
+    ext2spice -o $cell.ext.spice
+    gds write $cell
+    lef write $cell
+
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "$cell Magic DRC errors: [drc list count total]"
+    foreach {rule boxes} [drc listall why] {
+        puts "  $rule"
+        foreach found [lrange $boxes 0 4] {
+            puts "    [lmap value $found {magic::i2u $value}]"
+        }
+    }
 }

@@ -6,58 +6,20 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 set sizes [layout::read_sizes [file join $here .. design echo_comparator sizes.toml] ec_preamp]
 namespace import layout::rect layout::hline layout::vline layout::via1 layout::via2 \
-    layout::via3 layout::mcon
+    layout::via3 layout::mcon layout::transistor layout::unit layout::field layout::dummy_cap
 
-# ==================================================================
-# Devices
-# ==================================================================
+set pair_upper [transistor [layout::device $sizes pair nf 1 m 1 guard 0 topc 0 botc 1] pfetlvt pdc]
+set pair_lower [transistor [layout::device $sizes pair nf 1 m 1 guard 0 topc 1 botc 0] pfetlvt pdc]
+set tail       [transistor [layout::device $sizes tail nf 1 m 1 guard 0 topc 0 botc 1] pfetlvt pdc]
+set switch     [transistor [layout::device $sizes switch nf 1 m 1 guard 0 topc 0 botc 1] nfet ndc]
 
-proc device {group args} {
-    global sizes
-    set model [layout::size $sizes $group model]
-    set width [layout::size $sizes $group w]
-    set length [layout::size $sizes $group l]
-    return [magic::gencell_makecell sky130::$model w $width l $length {*}$args]
-}
-
-# Gate centre and half width, diffusion half length, source and drain
-# strip offset, and gate pad offset and half sizes of a one finger
-# transistor cell, measured on its layers.
-proc transistor {cell gate diffusion_contact} {
-    lassign [layout::extent $cell $gate] x1 y1 x2 y2
-    lassign [layout::extent $cell $diffusion_contact] cx1 cy1 cx2 cy2
-    lassign [layout::extent $cell pc] px1 py1 px2 py2
-    set x [expr {($x1 + $x2) / 2.0}]
-    set y [expr {($y1 + $y2) / 2.0}]
-    return [dict create cell $cell x $x y $y \
-        half_width  [expr {($y2 - $y1) / 2.0}] \
-        diffusion   [expr {$cx2 - $x + 0.06}] \
-        strip       [expr {$cx2 - $x - 0.085}] \
-        pad         [expr {($py1 + $py2) / 2.0 - $y}] \
-        pad_half_x  [expr {($px2 - $px1) / 2.0 + 0.06}] \
-        pad_half_y  [expr {($py2 - $py1) / 2.0 + 0.03}]]
-}
-
-proc unit {info x y} {
-    layout::place [dict get $info cell] [dict get $info x] [dict get $info y] $x $y
-}
-
-proc get {info key} {
-    return [dict get $info $key]
-}
-
-set pair_upper [transistor [device pair nf 1 m 1 guard 0 topc 0 botc 1] pfetlvt pdc]
-set pair_lower [transistor [device pair nf 1 m 1 guard 0 topc 1 botc 0] pfetlvt pdc]
-set tail       [transistor [device tail nf 1 m 1 guard 0 topc 0 botc 1] pfetlvt pdc]
-set switch     [transistor [device switch nf 1 m 1 guard 0 topc 0 botc 1] nfet ndc]
-
-set load_strips  [expr {[layout::size $sizes load devices] + 2}]
-set load_cell    [device load nx $load_strips guard 1]
-set load_body    [layout::extent $load_cell xpolyres]
+set load_strips  [expr {[layout::size $sizes load units] + 2}]
+set load_cell    [layout::device $sizes load nx $load_strips guard 1]
+set load_body    [layout::extent $load_cell ppolyres]
 set load_contact [layout::extent $load_cell xpolycontact]
 set load_ring    [layout::extent $load_cell psubdiff]
 
-set cin_cell  [device cin nx 1 ny 1]
+set cin_cell  [layout::device $sizes cin nx 1 ny 1]
 set cin_capm  [layout::extent $cin_cell mimcap]
 set cin_plate [layout::extent $cin_cell m3]
 set cin_top   [layout::extent $cin_cell mimcc]
@@ -69,7 +31,7 @@ set cin_top   [layout::extent $cin_cell mimcc]
 # change in sizes.toml that it can't hold stops the script.
 
 foreach {group key value} {
-    pair devices 2  tail devices 1  load units 1  load devices 2
+    pair devices 2  tail devices 1  load devices 2
     switch units 1  switch devices 2  cin devices 2
 } {
     if {[layout::size $sizes $group $key] != $value} {
@@ -78,8 +40,8 @@ foreach {group key value} {
 }
 
 set pair_rows {
-    {D D A B B A D D}
-    {D D B A A B D D}
+    {D D A B D D}
+    {D D B A D D}
 }
 set pair_units [layout::size $sizes pair units]
 foreach kind {A B} {
@@ -143,35 +105,74 @@ set center [layout::snap [expr {([lindex $cin_x 0] + $last_x) / 2.0}]]
 # ==================================================================
 # Loads
 # ==================================================================
-# Four strips side by side, turned to run along x: outer dummies, R2
-# above R1. The out end of R2 faces the B side (left), of R1 the A side.
+# Two rings of strips turned to run along x, the outp load on the left
+# and the outn load on the right, mirror images about the centre. In
+# each ring the strips are numbered from the top, with a dummy at each
+# side. The load is folded with jumpers at alternate ends and starts
+# at the inner end of strip 1, so each output leaves its load close to
+# the pair.
 
 lassign $load_ring    ring_x1 ring_y1 ring_x2 ring_y2
 lassign $load_contact contact_x1 contact_y1 contact_x2 contact_y2
 lassign $load_body    body_x1 body_y1 body_x2 body_y2
 set load_width  [layout::size $sizes load w]
+set load_units  [layout::size $sizes load units]
 set load_pitch  [expr {($body_x2 - $body_x1 - $load_width) / ($load_strips - 1)}]
 set load_y      [expr {0.85 + $ring_x2}]
-set load_side   [expr {$ring_x2 - 0.085}]
 set load_end    [expr {$ring_y2 - 0.085}]
+set load_gap    3.2
 set term_inner  [expr {$body_y2 + 0.025}]
 set term_outer  [expr {$contact_y2 - 0.03}]
 set term_center [expr {($term_inner + $term_outer) / 2.0}]
-layout::place $load_cell 0 0 $center $load_y 90
 
 proc strip_y {index} {
     global load_y load_pitch load_strips
     return [expr {$load_y - ($index - ($load_strips - 1) / 2.0) * $load_pitch}]
 }
 
-# vss ends: both ends of the dummies, the right end of R2, the left of R1
-set vss_ends [list {0 -1} {0 1} {3 -1} {3 1} {1 1} {2 -1}]
-foreach end $vss_ends {
-    lassign $end index side
-    set y [strip_y $index]
-    set ring_x [expr {$center + $side * $load_end}]
-    hline m1 [expr {$center + $side * ($term_outer - 0.1)}] [expr {$ring_x + $side * 0.145}] $y 0.25
-    mcon $ring_x $y
+# x of a strip end in the ring on side -1 (left) or 1 (right); end -1
+# is the inner end, toward the centre, and 1 the outer end
+proc ring_x {side} {
+    global center load_gap ring_y2
+    return [expr {$center + $side * ($load_gap + $ring_y2)}]
+}
+
+proc strip_end {side end {offset 0.0}} {
+    global term_center
+    return [expr {[ring_x $side] + $side * $end * ($term_center + $offset)}]
+}
+
+set last [expr {$load_strips - 1}]
+foreach side {-1 1} {
+    layout::place $load_cell 0 0 [ring_x $side] $load_y 90
+
+    # strip ends to vss: both ends of the dummies, the free end of the load
+    set free [expr {$load_units % 2 == 0 ? -1 : 1}]
+    foreach end [list [list 0 -1] [list 0 1] [list $last -1] [list $last 1] [list $load_units $free]] {
+        lassign $end index toward
+        set y [strip_y $index]
+        set bar [expr {[ring_x $side] + $side * $toward * $load_end}]
+        hline m1 [strip_end $side $toward [expr {$term_outer - 0.1 - $term_center}]] \
+            [expr {$bar + $side * $toward * 0.145}] $y 0.25
+        mcon $bar $y
+    }
+
+    # folds, the first at the outer end
+    for {set index 1} {$index < $load_units} {incr index} {
+        set toward [expr {$index % 2 == 1 ? 1 : -1}]
+        set x1 [expr {[ring_x $side] + $side * $toward * $term_inner}]
+        set x2 [expr {[ring_x $side] + $side * $toward * $term_outer}]
+        set y1 [strip_y $index]
+        set y2 [strip_y [expr {$index + 1}]]
+        rect m1 $x1 [expr {min($y1, $y2) - 0.125}] $x2 [expr {max($y1, $y2) + 0.125}]
+    }
+}
+
+# vss strap between the inner ring bars
+set vss_strap [list [expr {[ring_x -1] + $load_end}] [expr {[ring_x 1] - $load_end}]]
+hline m1 [expr {[lindex $vss_strap 0] - 0.145}] [expr {[lindex $vss_strap 1] + 0.145}] $load_y 0.3
+foreach x $vss_strap {
+    mcon $x $load_y vertical
 }
 
 # ==================================================================
@@ -179,16 +180,16 @@ foreach end $vss_ends {
 # ==================================================================
 
 set ring_width   0.41
-set ring_below   [expr {[get $switch pad] - [get $switch pad_half_y] - 0.4 - $ring_width}]
+set ring_below   [expr {[field $switch pad] - [field $switch pad_half_y] - 0.4 - $ring_width}]
 set switch_y     [expr {$load_y + $ring_x2 + 0.4 - $ring_below}]
-set switch_strip [get $switch strip]
-set switch_pad   [expr {$switch_y + [get $switch pad]}]
+set switch_strip [field $switch strip]
+set switch_pad   [expr {$switch_y + [field $switch pad]}]
 
 # nwell block columns, left side; the right side mirrors them
 set pair_count     [llength [lindex $pair_rows 0]]
 set tail_count     [llength $tail_row]
-set pair_diffusion [get $pair_upper diffusion]
-set tail_diffusion [get $tail diffusion]
+set pair_diffusion [field $pair_upper diffusion]
+set tail_diffusion [field $tail diffusion]
 set pair_pitch     [expr {2 * $pair_diffusion + 0.67}]
 set pair_half      [expr {($pair_count - 1) / 2.0 * $pair_pitch + $pair_diffusion}]
 set tail_pitch     [expr {max(2 * $tail_diffusion + 0.37, 2 * ($pair_half - $tail_diffusion) / ($tail_count - 1))}]
@@ -207,12 +208,12 @@ foreach side {-1 1} {
 }
 
 # az across both gate pads
-hline m1 [expr {$center - $switch_x - [get $switch pad_half_x]}] \
-    [expr {$center + $switch_x + [get $switch pad_half_x]}] $switch_pad [expr {2 * [get $switch pad_half_y]}]
+hline m1 [expr {$center - $switch_x - [field $switch pad_half_x]}] \
+    [expr {$center + $switch_x + [field $switch pad_half_x]}] $switch_pad [expr {2 * [field $switch pad_half_y]}]
 
-set switch_ring_half   [expr {$switch_x + [get $switch diffusion] + 0.45 + $ring_width}]
+set switch_ring_half   [expr {$switch_x + [field $switch diffusion] + 0.45 + $ring_width}]
 set switch_ring_bottom [expr {$switch_y + $ring_below}]
-set switch_ring_top    [expr {$switch_y + [get $switch half_width] + 0.485 + $ring_width}]
+set switch_ring_top    [expr {$switch_y + [field $switch half_width] + 0.485 + $ring_width}]
 layout::tap_ring [expr {$center - $switch_ring_half}] $switch_ring_bottom \
     [expr {$center + $switch_ring_half}] $switch_ring_top $ring_width psd psc
 
@@ -222,10 +223,8 @@ layout::tap_ring [expr {$center - $switch_ring_half}] $switch_ring_bottom \
 set supply_x 2.4
 set vss_x [expr {$center + $supply_x}]
 set switch_ring_tap [expr {$switch_ring_bottom + $ring_width / 2.0}]
-vline m1 $vss_x [expr {$load_y - $load_side - 0.145}] [expr {$switch_ring_tap + 0.145}] 0.3
-foreach y [list [expr {$load_y - $load_side}] [expr {$load_y + $load_side}] $switch_ring_tap] {
-    mcon $vss_x $y vertical
-}
+vline m1 $vss_x [expr {$load_y - 0.15}] [expr {$switch_ring_tap + 0.145}] 0.3
+mcon $vss_x $switch_ring_tap vertical
 
 # ==================================================================
 # N-well block
@@ -238,16 +237,16 @@ set well_bottom [expr {$switch_ring_top + 0.6}]
 set ring_bottom [expr {$well_bottom + 0.18}]
 
 proc gate_reach {info} {
-    return [expr {abs([get $info pad]) + [get $info pad_half_y] + 0.05 - [get $info half_width]}]
+    return [expr {abs([field $info pad]) + [field $info pad_half_y] + 0.05 - [field $info half_width]}]
 }
 
-set tail_y        [expr {$ring_bottom + $ring_width + 0.4 + [get $tail half_width] + [gate_reach $tail]}]
-set lower_y       [expr {$tail_y + [get $tail half_width] + 0.6 + [get $pair_lower half_width]}]
-set lower_pad_top [expr {$lower_y + [get $pair_lower pad] + [get $pair_lower pad_half_y]}]
+set tail_y        [expr {$ring_bottom + $ring_width + 0.4 + [field $tail half_width] + [gate_reach $tail]}]
+set lower_y       [expr {$tail_y + [field $tail half_width] + 0.6 + [field $pair_lower half_width]}]
+set lower_pad_top [expr {$lower_y + [field $pair_lower pad] + [field $pair_lower pad_half_y]}]
 set gn_y          [expr {$lower_pad_top + 0.415}]
 set gp_y          [expr {$gn_y + 0.7}]
-set upper_y       [expr {$gp_y + 0.16 + 0.255 + [gate_reach $pair_upper] + [get $pair_upper half_width]}]
-set ring_top      [expr {$upper_y + [get $pair_upper half_width] + 0.13 + 0.45 + $ring_width}]
+set upper_y       [expr {$gp_y + 0.16 + 0.255 + [gate_reach $pair_upper] + [field $pair_upper half_width]}]
+set ring_top      [expr {$upper_y + [field $pair_upper half_width] + 0.13 + 0.45 + $ring_width}]
 set well_top      [expr {$ring_top + 0.18}]
 
 rect nwell [expr {$center - $well_outer - 0.18}] $well_bottom [expr {$center + $well_outer + 0.18}] $well_top
@@ -258,24 +257,15 @@ foreach side {-1 1} {
 }
 
 set track_width 0.4
-set pair_step   [expr {min(1.4, [get $pair_upper half_width] - 0.4)}]
-set tail_step   [expr {min(0.9, [get $tail half_width] - 0.4)}]
-
-# Shorts the strips and gate of a dummy on its gate pad side.
-proc dummy_cap {info x y} {
-    set reach [expr {[get $info strip] + 0.115}]
-    set pad_y [expr {$y + [get $info pad]}]
-    set pad_edge [expr {$pad_y + ($pad_y > $y ? 1 : -1) * [get $info pad_half_y]}]
-    set strip_end [expr {$y + ($pad_y > $y ? 1 : -1) * ([get $info half_width] - 0.2)}]
-    rect m1 [expr {$x - $reach}] $pad_edge [expr {$x + $reach}] $strip_end
-}
+set pair_step   [expr {min(1.4, [field $pair_upper half_width] - 0.4)}]
+set tail_step   [expr {min(0.9, [field $tail half_width] - 0.4)}]
 
 # Joins the dummies at each end of a row to the ring straps.
 proc dummy_joins {info y xs kinds} {
     global center well_bar
-    set reach [expr {[get $info strip] + 0.115}]
-    set pad_y [expr {$y + [get $info pad]}]
-    set half [get $info pad_half_y]
+    set reach [expr {[field $info strip] + 0.115}]
+    set pad_y [expr {$y + [field $info pad]}]
+    set half [field $info pad_half_y]
     set first [lsearch -not $kinds D]
     set last  [lsearch -not -all $kinds D]
     set last  [lindex $last end]
@@ -299,8 +289,8 @@ foreach pair_set $pair_sets {
     for {set i 0} {$i < $count} {incr i} {
         lappend xs [expr {$center + ($i - ($count - 1) / 2.0) * $pair_pitch}]
     }
-    set strip [get $info strip]
-    set pad_y [expr {$y + [get $info pad]}]
+    set strip [field $info strip]
+    set pad_y [expr {$y + [field $info pad]}]
     set src_y [expr {$y + $pair_step}]
     set out_y [dict create A $y B [expr {$y - $pair_step}]]
     set gate_y [dict create A $gp_y B $gn_y]
@@ -350,8 +340,8 @@ for {set i 0} {$i < $count} {incr i} {
 }
 set tail_src_y [expr {$tail_y + $tail_step}]
 set tail_vdd_y [expr {$tail_y - $tail_step}]
-set tail_pad_y [expr {$tail_y + [get $tail pad]}]
-set tail_strip [get $tail strip]
+set tail_pad_y [expr {$tail_y + [field $tail pad]}]
+set tail_strip [field $tail strip]
 set bias_ends {}
 for {set i 0} {$i < $count} {incr i} {
     set x [lindex $tail_xs $i]
@@ -368,9 +358,9 @@ for {set i 0} {$i < $count} {incr i} {
 dummy_joins $tail $tail_y $tail_xs $tail_row
 
 # vbp across the tail gate pads
-set pad_half_x [get $tail pad_half_x]
+set pad_half_x [field $tail pad_half_x]
 hline m1 [expr {[lindex $bias_ends 0] - $pad_half_x}] [expr {[lindex $bias_ends end] + $pad_half_x}] \
-    $tail_pad_y [expr {2 * [get $tail pad_half_y]}]
+    $tail_pad_y [expr {2 * [field $tail pad_half_y]}]
 
 hline m2 [expr {$center - $src_x}] [expr {$center + $src_x}] $tail_src_y $track_width
 hline m2 [expr {$center - $well_bar - 0.2}] [expr {$center + $well_bar + 0.2}] $tail_vdd_y $track_width
@@ -385,7 +375,7 @@ layout::tag src m2 [expr {$center - 0.2}] [expr {$tail_src_y - 0.2}] [expr {$cen
 # ==================================================================
 
 set branch_y [expr {($switch_ring_top + $well_bottom) / 2.0}]
-set strip_bottom [expr {$switch_y - [get $switch half_width]}]
+set strip_bottom [expr {$switch_y - [field $switch half_width]}]
 
 foreach side {-1 1} {
     vline m1 [expr {$center + $side * $src_x}] [expr {$tail_src_y - 0.16}] [expr {$upper_y + $pair_step + 0.16}] 0.3
@@ -404,13 +394,13 @@ hline m2 [expr {[tcl::mathfunc::min {*}[dict get $gate_ends A]] - 0.16}] [expr {
 # ==================================================================
 
 set pin_width 0.4
-set out_pin $term_center
+set out_track 0.2
 foreach side {-1 1} {
-    set x [expr {$center + $side * $out_pin}]
-    set resistor [expr {$side < 0 ? 1 : 2}]
-    via1 $x [strip_y $resistor]
-    vline m2 $x 0 [expr {$branch_y + 0.16}] $pin_width
-    hline m2 $x [expr {$center + $side * $out_x}] $branch_y 0.32
+    set x [strip_end $side -1]
+    set y [strip_y 1]
+    via1 $x $y
+    vline m2 $x [expr {$y - 0.16}] [expr {$branch_y + $out_track / 2.0}] $out_track
+    hline m2 $x [expr {$center + $side * $out_x}] $branch_y $out_track
     via1 [expr {$center + $side * $out_x}] $branch_y
 }
 
@@ -425,7 +415,7 @@ set az_x [expr {$center + 0.8}]
 via1 $az_x $switch_pad
 vline m2 $az_x 0 $switch_pad $pin_width
 
-set vss_via [expr {$load_y - 1.3}]
+set vss_via $load_y
 via1 $vss_x $vss_via
 vline m2 $vss_x 0 $vss_via $pin_width
 
@@ -492,6 +482,14 @@ foreach {x y} [list $stack_left $gn_y $cin_right_stack $gp_y] {
 
 set pin_height 0.6
 
+# The outputs are pinned on the via at the load's end rather than at
+# the edge, because every fF on them costs delay.
+proc out_pin {side} {
+    set x [strip_end $side -1]
+    set y [strip_y 1]
+    return [list [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]]
+}
+
 proc bottom_pin {x} {
     global pin_width pin_height
     set half [expr {$pin_width / 2.0}]
@@ -510,39 +508,12 @@ layout::pin az    m2  5   input   signal  {*}[bottom_pin $az_x]
 layout::pin vbp   m2  6   input   signal  {*}[bottom_pin $bias_x]
 layout::pin gp    m4  7   inout   signal  {*}$gp_stack
 layout::pin gn    m4  8   inout   signal  {*}$gn_pin
-layout::pin outp  m2  9   output  signal  {*}[bottom_pin [expr {$center - $out_pin}]]
-layout::pin outn  m2  10  output  signal  {*}[bottom_pin [expr {$center + $out_pin}]]
+layout::pin outp  m2  9   output  signal  {*}[out_pin -1]
+layout::pin outn  m2  10  output  signal  {*}[out_pin 1]
 
 # ==================================================================
 # Outputs
 # ==================================================================
 
-# Extract before writing GDS: after gds write or a change of DRC style,
-# Magic no longer extracts the xhigh_po resistors.
-select top cell
-puts "ec_preamp bounding box [box values]"
-writeall force ec_preamp {*}[cellname list children ec_preamp]
-extract all
-ext2spice hierarchy off
-ext2spice format ngspice
-ext2spice cthresh infinite
-ext2spice -o ec_preamp.ext.spice
-gds write ec_preamp
-lef write ec_preamp
-
-# ==================================================================
-# Magic DRC
-# ==================================================================
-
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "ec_preamp Magic DRC errors: $errors"
-foreach {rule boxes} [drc listall why] {
-    puts "  $rule"
-    foreach found [lrange $boxes 0 4] {
-        puts "    [lmap value $found {magic::i2u $value}]"
-    }
-}
+layout::finish ec_preamp
 quit -noprompt

@@ -37,12 +37,13 @@ def edit(path, old, new, count=1):
 # The project's own cells
 # ==================================================================
 
-def test_ec_preamp_views_agree_with_sizes_file():
-    schematic = ROOT / "build/netlist/ec_preamp.spice"
-    layout = ROOT / "build/layout/ec_preamp.ext.spice"
+@pytest.mark.parametrize("cell", ["ec_preamp", "ec_bias"])
+def test_own_cell_views_agree_with_sizes_file(cell):
+    schematic = ROOT / f"build/netlist/{cell}.spice"
+    layout = ROOT / f"build/layout/{cell}.ext.spice"
     assert schematic.is_file() and layout.is_file(), "run make netlist layout first"
     views = {"schematic": schematic, "layout": layout}
-    assert sizes.compare(ROOT / "design/echo_comparator/sizes.toml", "ec_preamp", views) == []
+    assert sizes.compare(ROOT / "design/echo_comparator/sizes.toml", cell, views) == []
 
 
 # ==================================================================

@@ -53,7 +53,7 @@ def instance_nets(cell, symbol, folder):
     return instance[1].split(), [f"net_{port}" for port in ports]
 
 
-@pytest.mark.parametrize("cell", ["ec_preamp"])
+@pytest.mark.parametrize("cell", ["ec_preamp", "ec_bias"])
 def test_symbol_pins_follow_the_subcircuit(cell, tmp_path):
     found, wanted = instance_nets(cell, DESIGN / f"{cell}.sym", tmp_path)
     assert found == wanted

@@ -19,9 +19,9 @@ C {lab_pin.sym} 20 -330 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -120 0 0 {name=M1
 W=5
-L=1
+L=0.5
 nf=1
-mult=4
+mult=2
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -31,9 +31,9 @@ C {lab_pin.sym} -180 -150 0 1 {name=l7 sig_type=std_logic lab=src}
 C {lab_pin.sym} -180 -120 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -120 0 0 {name=M2
 W=5
-L=1
+L=0.5
 nf=1
-mult=4
+mult=2
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -41,24 +41,114 @@ C {lab_pin.sym} 220 -90 0 1 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 -120 0 0 {name=l10 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 220 -150 0 1 {name=l11 sig_type=std_logic lab=src}
 C {lab_pin.sym} 220 -120 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -180 80 0 0 {name=R1
-L=27.15
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} -240 80 0 0 {name=R1
+L=25.2
+model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} -180 50 0 1 {name=l13 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -180 110 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -200 80 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 220 80 0 0 {name=R2
-L=27.15
-model=res_xhigh_po_0p35
+C {lab_pin.sym} -240 50 0 1 {name=l100 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -240 110 0 1 {name=l101 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} -260 80 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -180 80 0 0 {name=R3
+L=25.2
+model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 220 50 0 1 {name=l16 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 220 110 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 200 80 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 50 0 1 {name=l103 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} -180 110 0 1 {name=l104 sig_type=std_logic lab=rn2}
+C {lab_pin.sym} -200 80 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -120 80 0 0 {name=R5
+L=25.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} -120 50 0 1 {name=l106 sig_type=std_logic lab=rn2}
+C {lab_pin.sym} -120 110 0 1 {name=l107 sig_type=std_logic lab=rn3}
+C {lab_pin.sym} -140 80 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -60 80 0 0 {name=R7
+L=25.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} -60 50 0 1 {name=l109 sig_type=std_logic lab=rn3}
+C {lab_pin.sym} -60 110 0 1 {name=l110 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} -80 80 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 80 0 0 {name=R9
+L=25.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 0 50 0 1 {name=l112 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} 0 110 0 1 {name=l113 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} -20 80 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 60 80 0 0 {name=R11
+L=25.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 60 50 0 1 {name=l115 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} 60 110 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 80 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 80 0 0 {name=R2
+L=25.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 160 50 0 1 {name=l118 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 160 110 0 1 {name=l119 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 140 80 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 220 80 0 0 {name=R4
+L=25.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 220 50 0 1 {name=l121 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 220 110 0 1 {name=l122 sig_type=std_logic lab=rp2}
+C {lab_pin.sym} 200 80 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 280 80 0 0 {name=R6
+L=25.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 280 50 0 1 {name=l124 sig_type=std_logic lab=rp2}
+C {lab_pin.sym} 280 110 0 1 {name=l125 sig_type=std_logic lab=rp3}
+C {lab_pin.sym} 260 80 0 0 {name=l126 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 340 80 0 0 {name=R8
+L=25.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 340 50 0 1 {name=l127 sig_type=std_logic lab=rp3}
+C {lab_pin.sym} 340 110 0 1 {name=l128 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 320 80 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 80 0 0 {name=R10
+L=25.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 400 50 0 1 {name=l130 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 400 110 0 1 {name=l131 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 380 80 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 80 0 0 {name=R12
+L=25.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 460 50 0 1 {name=l133 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 460 110 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 80 0 0 {name=l135 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -440 -120 0 0 {name=S1
 W=0.42
 L=0.5
