@@ -6,10 +6,11 @@
 .param vcm=0.6 amp=30m freq=2.25meg
 
 * ==================================================================
-* Supplies and bias stand-in
+* Supplies and bias
 * ==================================================================
-vsup  vdd   0 {vdd}
-xbias vdd   vbp  bias_standin
+vsup  vdd   0     {vdd}
+iref  vdd   ibias 1u
+xbias vdd   0     ibias vbp ec_bias
 
 * ==================================================================
 * Tone and staggered releases

@@ -12,24 +12,24 @@ failure: ordinary operation (O), limits, errors and mode changes (L), and the bu
 representative comparator of the first plan was then built in ngspice, and the faults it showed
 beyond those findings are the R rows. The changed plan, with PMOS stages on resistor loads and a
 window comparator, went through a second round (S rows), and a second review added four cases (C1 to
-C4). After each round the plan was fixed and each finding was tied to the test or run that must cover
-it. The findings are recorded in *Design review of the kantri plan*.
+C4). Two later rounds reviewed the three-stage path (T rows) and the fully auto-zeroed path with
+high_po loads (F rows). After each round the plan was fixed and each finding was tied to the test or
+run that must cover it. The findings are recorded in *Design review of the kantri plan*. The runs
+named below (S2, S3, X1, T2) are described in the ``ec_preamp`` datasheet, section 4 onward.
 
 2 Findings
 ==========
 
-Of the echo comparator's cells, only the stage 1 preamp ``ec_preamp`` exists now. It has a PMOS LVT
-pair (W 5 um x 4 units, L 1 um) with a PMOS tail, xhigh-poly loads of about 200 kohm, nfet_01v8
-gate-drain auto-zero switches (W 0.42 um, L 0.5 um) and a 2.77 pF MiM Cin. Its schematic and layout
-are drawn. Its operating-point bench (``preamp``) runs at the five specification corners (tt, ss_cold,
-ss_hot, ff_cold, ff_hot) and gives the node voltage, the tail and pair headroom against 4 kT/q + 50 mV,
-and the gain. Each row of the specification still stands in the sign-off's pending list.
+Two of the echo comparator's cells exist now, drawn and laid out. The stage 1 preamp ``ec_preamp``
+has the sizes of the probe point W8: a PMOS LVT pair (2 x W 5 um L 0.5 um a side) with a PMOS tail of
+four units, high_po loads of 156 kohm, nfet_01v8 gate-drain auto-zero switches (W 0.42 um, L 0.5 um)
+and a 2.77 pF MiM Cin. The replica-loop bias ``ec_bias`` holds the tail units at 7/24 of vdd over
+12 load strips. The bench ``stage1`` runs both from power-up through receive at the five
+specification corners on the extracted netlists, and the project's own rows hold its figures. Each
+row of the specification still stands in the sign-off's pending list.
 
 Where a cover does not exist yet, the status names the part of the work that brings it. The parts are:
 
-- bias cell and layout check, the next issue (replica-loop bias ``ec_bias``, ``make check-layout``,
-  stage 1 over each corner and res corner with switch on-resistance and off-current, and the crossing
-  run with R scaled by the model card's temperature coefficient)
 - gm/ID tables
 - Pelgrom fit, which brings the mismatch coefficients
 - stage, speed and switch equations
@@ -60,8 +60,9 @@ The findings, their fixes and the state of their cover are given in the table be
        and switch limits at ss_cold and ff_hot are optimiser constraints.
      - Operating point of each stage at the five corners and the res corners. Optimiser constraint
        tests.
-     - Partly built. The ``preamp`` bench gives the stage 1 headroom at the five corners. The rest
-       comes with bias cell and layout check.
+     - Built for stage 1. The bench ``stage1`` gives the tail and pair margins at the five corners
+       with ``ec_bias`` (52 mV and 78 mV at their worst, run S2), held by own rows. Stages 2 and 3
+       come with the path.
    * - O2
      - The front echo arrives inverted. A one-sided detector marks its second lobe at 236 ns instead
        of 41 ns, a gap error of about 200 ns against 100 ns.
@@ -102,9 +103,9 @@ The findings, their fixes and the state of their cover are given in the table be
        ff_hot is an optimiser constraint.
      - Drift bench at ss_hot and ff_hot. Threshold bench at ff_hot with the staircase held for its
        full length.
-     - The ``switch`` bench gives the hold current at the five corners now. At 125 C it is 7.4 pA
-       of junction leakage, not 0.4 pA, or 1.1 mV of common droop in 400 us (datasheet of
-       ``ec_preamp``, section 5). Drift and threshold benches with block benches and faults.
+     - The bench ``stage1`` gives the hold current at the five corners (row ``stage1_hold``). At
+       125 C it is 7.5 pA of junction leakage, not 0.4 pA, or 1.0 mV of common droop in 400 us
+       (run S2). Drift and threshold benches with block benches and faults.
    * - L3
      - With the node near vdd, a 0.28 V upward excursion forward-biases the PMOS switch. The gate
        loses 0.4 V to 0.6 V and the block is blind until the next az.
@@ -112,7 +113,9 @@ The findings, their fixes and the state of their cover are given in the table be
      - The low node keeps upward overload inside the rails. Downward, the gate reaches about -0.16 V,
        where the off switch passes 1 nA at ff_hot (0.3 mV/us). Switch length is a sizing variable.
      - Recovery bench at ff_hot with overload on each input in turn.
-     - Switch part with bias cell and layout check. Recovery bench with block benches and faults.
+     - The switch current at the overload level is a row (``stage1_overload``) and misses it: 3.9 nA
+       at ff_hot, with the gate at -0.21 V (finding F4, run S2). Listed in ``signoff/pending``.
+       Recovery bench with block benches and faults.
    * - L4
      - A unit without its top-plate via leaves a node of capacitors alone. The DC matrix is singular
        and the run is void, and a crash does not count as a catch.
@@ -208,7 +211,9 @@ The findings, their fixes and the state of their cover are given in the table be
      - Replica-loop bias, I = (vdd / 3) / R, holds I R near 0.4 V. Body effect enters the switch
        on-resistance constraint, and the crossing study scales R by the card's coefficient.
      - Stage operating point at ss_cold res high and ff_hot res low. Crossing run with scaled R.
-     - Bias cell and layout check (next issue).
+     - Built. ``ec_bias`` holds stage 1 at 0.349 V to 0.353 V at the five corners with their res
+       corners (row ``stage1_node``, run S2). The resistor is now high_po, whose coefficient
+       ngspice applies, so no hand scaling is needed (T1).
    * - S2
      - With tau1 = R C of 16 ns to 22 ns, stage 1 needs about 1.8 tau1 to unwind from -5 to +1 units.
        A hand model gives 55 ns to 65 ns at ss_cold, and 21.7 ns needs about 9.5 uA per stage 1 tail.
@@ -282,16 +287,92 @@ The findings, their fixes and the state of their cover are given in the table be
      - high
      - The optimiser's resistor table applies the card's coefficient.
      - Current and delay benches with R scaled at -40 C and 125 C, held to 40 uA and 25 ns.
-     - Held (section 4). Not built (replica loop and current bench). Open study row.
+     - Superseded by T1: the loads, replica and divider are high_po, whose coefficient ngspice
+       applies, so the sign-off corners carry it (section 4). The block's current and delay rows
+       wait for the block (``study:resistor_tc``).
+   * - T1
+     - The replica loop makes every tail follow 1/R. With xhigh loads ngspice ignores the card's
+       coefficient, so a block at 2 x 12.7 uA in simulation draws about 44 uA at 125 C in silicon.
+     - high
+     - Loads, replica and divider in res_high_po_0p35, whose coefficient ngspice applies.
+     - The sign-off corners; the test ``test_ngspice_applies_the_load_coefficient``.
+     - Built for stage 1 and the bias. One strip reads 0.972 and 1.060 of its 27 C value at -40 C
+       and 125 C, as the card gives, and the stage 1 tail follows (3.84 uA to 5.22 uA, run S2).
+   * - T2
+     - Stage 3 keeps 0.13 V across its tail at ss_cold, and a 50 mV rise of the input common mode
+       after auto-zero takes the margin negative.
+     - high
+     - The headroom constraint includes the 50 mV rise; stage 3 is re-sized.
+     - Headroom constraint tests; stage operating point at ss_cold with the common mode raised.
+     - Stage 1 part built (row ``stage1_tail_margin_cm``, 15 mV at ss_cold, run S2). Stage 3 comes
+       with the path.
+   * - T3
+     - The outputs turn valid on the edge that steps the DAC, so every transmit gives a false mark
+       until the step has passed through the path.
+     - high
+     - A third delay t3 after the DAC step before the outputs are valid.
+     - Row ``no_false_mark`` with mismatch samples.
+     - Not built (release timing). Open row.
+   * - T4
+     - The offset rule charged stage 2 with a term that stage 3's auto-zero removes, so the offset
+       proof would miss its band and the optimiser would enlarge stage 2 for nothing.
+     - medium
+     - Only the last auto-zeroed stage leaves Vos / (1 + A); a staggered release.
+     - Offset proof with mismatch on in one group at a time.
+     - Offset, kT/C, injection and noise equations.
+   * - T5
+     - The capacitor-cut fault left Cc3 at full size, which a 20-sample run catches only at times.
+     - medium
+     - The patch cuts every auto-zero capacitor.
+     - The capacitor-cut fault entry.
+     - The patch cuts Cin, the only storage capacitor drawn so far; its pending row says that Cc,
+       Cc3 and Cc4 join it with the path.
+   * - F1
+     - The delay row was held on the rising edge only; the falling edge had 0.58 ns of margin.
+     - high
+     - The row holds the slower edge of both paths; the common-source load current is a sizing
+       variable.
+     - Delay bench, both edges of both paths.
+     - Not built (delay bench).
+   * - F2
+     - A switch whose outer terminal idles at vss leaks at VGS = 0 and moves its stored gate toward
+       a mark.
+     - high
+     - T-switches in stages 2 and 3 and the converter, held at the replica node in receive.
+     - Drift bench at ff_hot at codes 1 and 15; row ``no_false_mark``.
+     - Not built (stages 2 and 3). Stage 1's outputs stay near 0.35 V, so its switches hold at
+       VGS of about -0.35 V (row ``stage1_hold``).
+   * - F3
+     - The code 15 step raises the gates' common mode by 30 mV and takes stage 1's tail margin
+       below the rule at ss_cold.
+     - medium
+     - The headroom constraint adds half the full-scale DAC step; a wider pair, or DAC units
+       driven in antiphase.
+     - Stage operating point at ss_cold at code 15 with the common mode raised.
+     - Confirmed: -5.5 mV at ss_cold (row ``stage1_tail_margin_dac``, run S2), listed in
+       ``signoff/pending``. The fix is open for the path and the sizing engine.
+   * - F4
+     - At the 0.35 V node the low gate falls to -0.21 V in an overload, where the off switch
+       conducts about 3 nA at ff_hot.
+     - low
+     - The switch-length constraint uses -0.21 V; the recovery bench prints the trip shift.
+     - Recovery bench at ff_hot; row ``stage1_overload``.
+     - Confirmed: 3.9 nA at ff_hot (run S2), listed in ``signoff/pending``. Recovery bench not
+       built.
+   * - F5
+     - Area and bias figures were not updated with the change of path.
+     - low
+     - Budgets corrected; the area constraint counts Cc4 and the divider.
+     - Area row; predicted area in the sizing report.
+     - ``ec_preamp`` takes 3898 um2 and ``ec_bias`` 3263 um2 (run S2). Area row waits for the
+       block.
 
 3 Stage 1 with a live input at release
 ======================================
 
-Case C2 was run on ``ec_preamp`` alone at tt (run L1, ``signoff sim
-signoff/echo_comparator.toml live_release --schematic --corner tt``). Eight copies of the stage
-released at eight phases of a 30 mV, 2.25 MHz tone held up to 17.2 mV between their gates, which
-confirms the case for stage 1. An AC run of the stage in auto-zero predicts 17.7 mV from the
-tracking error at that frequency.
+Case C2 holds for stage 1. Eight copies of the redrawn stage released at eight phases of a 30 mV,
+2.25 MHz tone held up to 19.1 mV between their gates at tt (run T2), and an AC run of the stage in
+auto-zero predicts 19.3 mV from the tracking error at that frequency.
 
 In the block, stage 2 is still in auto-zero when stage 1 opens, so it stores and cancels this
 error. The input at the moment stage 2 opens is stored one for one, which is where the limit of
@@ -301,32 +382,80 @@ with a decaying tail at that limit to the offset limit of the specification.
 4 Resistor temperature coefficient
 ==================================
 
-Case C4 was run on ``ec_preamp`` with the ideal stand-in for the replica loop (run T1,
-``python3 benches/study/resistor_tc.py``). Every xhigh poly body of the stage and the stand-in was
-scaled by the card's coefficient (tc1 = -1.47e-3 - 5e-7 rs per K, tc2 = 2.7e-6 per K2, tnom =
-25 C). The figures are given below.
+Case C4 was first run on the xhigh stage with an ideal stand-in for the loop, with the card's
+coefficient applied by hand. The tails rose by 1.255 at ff_hot and fell to 0.853 at ss_cold
+against what ngspice showed, which confirmed the case and, with T1, moved the loads, the replica
+and the divider to res_high_po_0p35. ngspice applies that resistor's coefficient, so the hand
+scaling and its study script are gone. One load strip reads 0.972 and 1.060 of its 27 C value at
+-40 C and 125 C, as the card's tc1 and tc2 give (test ``test_ngspice_applies_the_load_coefficient``),
+and at the sign-off corners the stage 1 tail follows 1 / R from 3.84 uA at ss_hot to 5.22 uA at
+ff_cold while the node stays within 2.6 mV of 0.35 V (run S2). What stays open is the block's
+current and delay rows at -40 C and 125 C, which wait for the block (``study:resistor_tc``).
+
+5 Findings of the stage 1 and bias runs
+=======================================
+
+Running stage 1 with the real bias at the sign-off corners and at the crossings found the cases
+below. The first column names each one here.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 18 22 22 22
+   :widths: 7 30 7 28 18 18
 
-   * - corner
-     - R factor
-     - tail, ngspice (uA)
-     - tail, R scaled (uA)
-     - ratio (hand 1 / factor)
-   * - ff_hot
-     - 0.795
-     - 4.63
-     - 5.81
-     - 1.255 (1.258)
-   * - ss_cold
-     - 1.182
-     - 3.01
-     - 2.57
-     - 0.853 (0.846)
-
-The case holds. With the loop holding I R, each tail follows 1 / R, so at 125 C the tails draw
-about a quarter more than the simulated rows show, and at -40 C about 15 % less, which slows
-every stage. The current and delay rows therefore need the same scaling before they count as met
-(open row ``study:resistor_tc``).
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - N1
+     - A five-transistor loop amplifier drives vbp from the drain of its NMOS mirror, which stays
+       below the pair's common source (about 0.65 V at ff_hot), while vbp must reach 0.84 V there.
+     - high
+     - A gain stage with resistive arms and a push-pull output onto vbp, fed by ibias at the
+       pair's common source.
+     - Rows ``stage1_node`` and ``bias_phase_margin``.
+     - Built (``ec_bias`` datasheet, section 1).
+   * - N2
+     - The wiring of the amplifier's first stage (35 fF and 32 fF on up and down, 12 fF between
+       them) took the loop from 72 degrees on the schematic to 57 degrees at ss_cold after
+       extraction, and to 44 degrees at ff, -40 C with res high, with a 0.47 pF decap on vbp.
+     - high
+     - A vss track between up and down, a shorter pull-up route, and a 0.81 pF decap reached
+       through 52 kohm, whose zero sits near 3.8 MHz.
+     - Row ``bias_phase_margin`` on the extracted netlist; the crossing study.
+     - Built: 77.6 to 82.2 degrees at the corners (run S2) and 72.8 degrees at the worst crossing
+       (run X1).
+   * - N3
+     - With az closed, the gates' common mode settles with Cin (Ron + R), about 0.6 us, not with
+       the differential time constant, so after power-up the first minimum auto-zero leaves the
+       common mode up to 13 mV from its level.
+     - low
+     - None in the cell. The offset is differential and settles with 59 ns to 135 ns; the
+       common-mode error shifts only the headroom of the first receive phase, and each later
+       auto-zero starts from the settled level.
+     - Bench ``stage1``, figures ``node_settle_us`` and ``cm_error_mv``.
+     - Measured (``ec_preamp`` datasheet, section 6).
+   * - N4
+     - At ss, -40 C and 1.14 V the stage 1 tail margin is -17 mV with the common mode 50 mV up,
+       and -36 mV with the DAC step as well.
+     - medium
+     - Open: the same fixes as F3, held by the sizing engine at the low supply.
+     - Crossing study (run X1).
+     - Listed under ``study:crossings``.
+   * - N5
+     - At ss, 125 C with res low the bias settles in 1.02 us, past the 1 us of a first minimum
+       auto-zero.
+     - low
+     - Open. A smaller decap would settle faster at the cost of phase margin at ff, -40 C with
+       res high.
+     - Crossing study (run X1).
+     - Listed under ``study:crossings``.
+   * - N6
+     - The ideal stand-in's replica ran at a VSD of 0.8 V against 0.16 V in the stage tail, so
+       the stage drew 13 % less than the replica and sat at 0.347 V at ss_cold.
+     - low
+     - The replica feeds a stage 1 pair unit wired as a diode, so its tail works at the stage
+       tail's VSD.
+     - Row ``stage1_node``; test ``test_tail_is_four_replica_units``.
+     - Built: the stage 1 tail is four replica units within 0.1 % at tt (run T2).
