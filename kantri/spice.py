@@ -67,6 +67,12 @@ def models(process, passive="nom", mismatch=False):
     return "\n".join(lines) + "\n"
 
 
+def deck_body(path):
+    """A bench deck without its title line and .end, ready for run()."""
+    lines = Path(path).read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")
+
+
 def run(body, folder, process="tt", temp=27.0, vdd=1.2, passive="nom", includes=(), timeout=600):
     """Run one deck in its own folder. Returns {name: value} of its 'name = value' lines."""
     folder = Path(folder)

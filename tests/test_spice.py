@@ -65,3 +65,9 @@ def test_run_fails_on_failed_measure(tmp_path):
     body = "r1 a 0 1k\nva a 0 pwl(0 0 1u 1)\n.control\ntran 10n 1u\nmeas tran t1 when v(a)=2 cross=1\n.endc"
     with pytest.raises(spice.SpiceError, match="failed"):
         spice.run(body, tmp_path)
+
+
+def test_deck_body_drops_title_and_end(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench : title\nr1 a 0 1k\n.END\n")
+    assert spice.deck_body(deck) == "r1 a 0 1k"

@@ -48,11 +48,6 @@ wrdata unit.txt i(vtail) v(outp) v(outn)
 """
 
 
-def body_of(deck):
-    lines = (ROOT / "benches" / deck).read_text().splitlines()[1:]
-    return "\n".join(line for line in lines if line.strip().lower() != ".end")
-
-
 def chain(name, strips, length):
     """A lone series chain of load strips from node name to ground, at 1 V."""
     nodes = [name] + [f"{name}{index}" for index in range(1, strips)] + ["0"]
@@ -72,7 +67,7 @@ def bench(tmp_path_factory, sizes):
     assert PREAMP.is_file() and BIAS.is_file(), "run make netlist first"
     preamp, bias = sizes
     load = preamp["load"]
-    body = body_of("stage1.sp").replace(".endc", PROBES + ".endc")
+    body = spice.deck_body(ROOT / "benches/stage1.sp").replace(".endc", PROBES + ".endc")
     body = chain("rload", load["units"], load["l"]) + chain("rrep", bias["replica_load"]["units"], load["l"]) \
         + chain("rdiv", bias["divider"]["units"], bias["divider"]["l"]) + body
     folder = tmp_path_factory.mktemp("stage1")
@@ -374,7 +369,7 @@ def test_live_release_matches_tracking_error(tmp_path):
     # While az is high the gates follow the input through a high-pass,
     # so the charge held at release is (H - 1) times the input then.
     # The worst of eight release phases lies within cos(pi / 8) of that.
-    tone = spice.run(body_of("preamp_live_release.sp"), tmp_path / "tran", includes=[PREAMP, BIAS])
+    tone = spice.run(spice.deck_body(ROOT / "benches/preamp_live_release.sp"), tmp_path / "tran", includes=[PREAMP, BIAS])
     small = spice.run(TRACKING, tmp_path / "ac", includes=[PREAMP, BIAS])
     predicted = 30.0 * small["miss"]
     assert math.cos(math.pi / 8) * 0.97 < tone["worst_mv"] / predicted < 1.03, (tone["worst_mv"], predicted)

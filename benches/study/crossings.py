@@ -35,14 +35,9 @@ FIGURES = ["settle_us", "node_v", "tail_margin_v", "tail_margin_cm_v", "tail_mar
            "gain", "az_tau_ns", "tail_ua", "bias_ua", "hold_pa", "overload_na", "pm_deg"]
 
 
-def body_of(deck):
-    lines = (ROOT / "benches" / deck).read_text().splitlines()[1:]
-    return "\n".join(line for line in lines if line.strip().lower() != ".end")
-
-
 def one(crossing, preamp, bias, folder):
     name, process, temp, vdd, passive = crossing
-    found = spice.run(body_of("stage1.sp"), folder / name, process, temp, vdd=vdd, passive=passive,
+    found = spice.run(spice.deck_body(ROOT / "benches/stage1.sp"), folder / name, process, temp, vdd=vdd, passive=passive,
                       includes=[preamp, bias])
     header = folder / f"{name}.header.spice"
     header.write_text(spice.models(process, passive) + f".temp {temp}\n.param vdd={vdd}\n")
