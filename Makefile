@@ -15,7 +15,7 @@ VIEWS    := $(CELLS:%=views/%.lef)
 
 export PDK_ROOT PDK
 
-.PHONY: all setup netlist layout check-layout views test signoff check clean
+.PHONY: all setup tables plot netlist layout check-layout views test signoff check clean
 
 all: netlist layout
 
@@ -26,6 +26,25 @@ all: netlist layout
 setup:
 	@mkdir -p $(HOME)/.xschem
 	$(PYTHON) -m pip install -q -e '.[test]'
+
+# ==================================================================
+# Tables
+# ==================================================================
+# Only the corners that sizing and the proofs read are built here; the
+# full set (tt, ss and ff at -40, 27, 85 and 125 C) is 'kantri tables --full'.
+# The committed plots are refreshed on request.
+
+TABLES := build/tables/built
+
+tables: $(TABLES)
+
+$(TABLES): kantri/tables.py kantri/spice.py signoff/echo_comparator.limits.toml | setup
+	@rm -f $@
+	$(PYTHON) -m kantri tables
+	@touch $@
+
+plot: tables
+	$(PYTHON) -m kantri plot --out doc/tables
 
 # ==================================================================
 # Netlists
@@ -74,7 +93,7 @@ check-layout: layout
 	$(PYTHON) -m kantri check-layout --config layout/check_layout.toml \
 	  --sizes design/echo_comparator/sizes.toml $(LAYOUTS)
 
-test: setup netlist layout check-layout
+test: setup tables netlist layout check-layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup netlist layout

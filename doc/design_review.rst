@@ -28,9 +28,9 @@ and a 2.77 pF MiM Cin. The replica-loop bias ``ec_bias`` holds the tail units at
 specification corners on the extracted netlists, and the project's own rows hold its figures. Each
 row of the specification still stands in the sign-off's pending list.
 
-Where a cover does not exist yet, the status names the part of the work that brings it. The parts are:
+The gm/ID tables of the sizing engine are built and proved (section 6). Where a cover does not
+exist yet, the status names the part of the work that brings it. The parts are:
 
-- gm/ID tables
 - Pelgrom fit, which brings the mismatch coefficients
 - stage, speed and switch equations
 - offset, kT/C, injection and noise equations
@@ -79,14 +79,18 @@ The findings, their fixes and the state of their cover are given in the table be
      - VSB to 1.0 V, VDS from 0.01 V, switch device tabulated. A lookup off the grid raises and is
        reported.
      - Lookup tests just inside and just past each edge. No off-grid point in the sizing report.
-     - gm/ID tables (grid edges).
+     - Built. VSB reaches 1.0 V and VDS starts at 0.01 V, nfet_01v8 is tabulated from L 0.15 um,
+       and every edge is looked up just inside and just past (tables datasheet, section 5). The
+       sizing report comes with the optimiser.
    * - O4
      - The ss shift of pfet_01v8_lvt is 0.103 V at W 4 um and 0.138 V at 0.42 um, a factor of 3.5 in
        weak-inversion current at ss_cold. A width test at tt cannot see it.
      - medium
      - W per finger tabulated at 0.42, 1, 4 and 10 um.
      - Width proof at ss and ff against an independent operating point.
-     - gm/ID tables (width axis).
+     - Built. At W 0.42 um the table agrees with the device's own operating point within 3 % at
+       ss_cold and ff_hot, where the 4 um table scaled down misses by more than 15 % (test
+       ``test_width_is_tabulated_not_scaled``).
    * - O5
      - The MiM fringe gives an LSB of 4.30 mV at ss and 3.68 mV at ff, and code 15 trips at 64.5 mV or
        55.2 mV. Steps placed around 60 mV keep only 5.5 mV of overdrive.
@@ -188,14 +192,17 @@ The findings, their fixes and the state of their cover are given in the table be
      - medium
      - Width axis, L = 3 um added, decks use ``m``.
      - Width and off-grid proofs of the tables, at points off the grid.
-     - gm/ID tables (width, L = 3 um, ``m``).
+     - Built, with more lengths than L = 3 um (finding G1). Off-grid lookups agree within 1.9 % in
+       id and gm at the five corners (run G2), and the decks use ``m`` only.
    * - R8
      - The BSIM4 operating point carries no thermal or flicker density, and the tables alone give no
        noise.
      - medium
      - Noise densities from ``.noise`` runs on a coarser grid.
      - Noise proof.
-     - gm/ID tables (densities from ``.noise``).
+     - Densities built: thermal and flicker drain noise from ``.noise`` contributions on a grid of
+       100 mV in VGS, within 2 % of a one-device run. The noise proof of the path comes with the
+       offset and noise equations.
    * - R9
      - ``.noise`` of a switch on 0.5 pF integrates to 0.865 to 0.928 of sqrt(kT/C), outside a tight
        band.
@@ -459,3 +466,42 @@ below. The first column names each one here.
        tail's VSD.
      - Row ``stage1_node``; test ``test_tail_is_four_replica_units``.
      - Built: the stage 1 tail is four replica units within 0.1 % at tt (run T2).
+
+6 Findings of the table proofs
+==============================
+
+Building and proving the gm/ID tables found the cases below (runs G1 and G2 of the tables
+datasheet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 28 18 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - G1
+     - On the lengths of the plan, a pfet_01v8_lvt in weak inversion at ss_cold read 12 % high at
+       L 0.6 um, because the reverse short-channel rise of the threshold bends log(id) against L.
+       The kit's length bins also kink at their edges (0.5, 1.0, 2.0 um and more).
+     - medium
+     - Lengths added inside each bin and at 1.5 um, and a monotone cubic along log L.
+     - Off-grid proofs at the five corners.
+     - Built: 1.9 % at worst in id and gm (run G2).
+   * - G2
+     - The NMOS cgd and cdd change sign in weak inversion and fall to a few aF in saturation, where
+       lookups miss 5 % by 30 % and more. Neither holds the overlap capacitance.
+     - low
+     - None in the tables. The equations take a drain's capacitance from capbd and the overlap.
+     - Test ``test_drain_capacitances_in_saturation``, expected to fail.
+     - Listed miss. In triode they agree within 5 %.
+   * - G3
+     - The saved vectors of a PMOS DC sweep read id and vth positive, while the same device's
+       ``.op`` reads them negative, so a table that flipped the PMOS sign stored negative currents.
+     - medium
+     - Currents and voltages are stored as magnitudes.
+     - Off-grid proofs of pfet_01v8_lvt against ``.op``.
+     - Built.

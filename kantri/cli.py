@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 
-from kantri import layout_check, sizes
+from kantri import layout_check, sizes, spice, tables
 from kantri.netlist import NetlistError
 
 
@@ -46,6 +47,31 @@ def check_layout(arguments):
     return status
 
 
+def build_tables(arguments):
+    names = arguments.device or list(tables.DEVICES)
+    try:
+        corners = tables.full_corners() if arguments.full else tables.specification_corners(arguments.limits)
+        seconds = tables.build(names, corners, arguments.out, arguments.jobs, report=lambda line: print(line, flush=True))
+    except (tables.TableError, spice.SpiceError) as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 2
+    print(f"tables: {len(names) * len(corners) + 1} tables in {seconds:.0f} s on {arguments.jobs or os.cpu_count()} workers")
+    return 0
+
+
+def plot_tables(arguments):
+    from kantri import plot
+
+    try:
+        written = plot.write(arguments.tables, arguments.out, arguments.limits)
+    except (tables.TableError, plot.PlotError) as error:
+        print(f"plot: {error}", file=sys.stderr)
+        return 2
+    for path in written:
+        print(f"plot: wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kantri")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -62,6 +88,20 @@ def main(argv=None):
     check.add_argument("--config", default="layout/check_layout.toml")
     check.add_argument("--sizes", default="design/echo_comparator/sizes.toml")
     check.set_defaults(run=check_layout)
+
+    build = commands.add_parser("tables", help="gm/ID tables of the kit devices and the load resistor")
+    build.add_argument("--device", action="append", help="one device (repeat for more); all by default")
+    build.add_argument("--full", action="store_true", help="tt, ss and ff at -40, 27, 85 and 125 C")
+    build.add_argument("--limits", default=str(tables.LIMITS), help="specification whose corners are built")
+    build.add_argument("--out", default=str(tables.FOLDER))
+    build.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (cores by default)")
+    build.set_defaults(run=build_tables)
+
+    draw = commands.add_parser("plot", help="gm/ID plots of the tables for the datasheet")
+    draw.add_argument("--tables", default=str(tables.FOLDER))
+    draw.add_argument("--limits", default=str(tables.LIMITS))
+    draw.add_argument("--out", default="doc/tables")
+    draw.set_defaults(run=plot_tables)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

@@ -7,6 +7,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from kantri.netlist import number
 
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
@@ -104,6 +106,39 @@ def execute(deck, timeout=600):
         reason = failures[0] if failures else f"exit code {done.returncode}"
         raise SpiceError(f"ngspice failed in {folder}: {reason}")
     return log
+
+
+def read_raw(path):
+    """{vector name: array} of an ngspice binary raw file holding one real plot."""
+    path = Path(path)
+    try:
+        content = path.read_bytes()
+    except OSError as error:
+        raise SpiceError(f"can't read raw file {path}: {error}") from None
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path} is not a binary raw file")
+    header = content[:marker].decode(errors="replace").splitlines()
+    fields, names = {}, []
+    for index, line in enumerate(header):
+        if line.startswith("Variables:"):
+            names = [row.split()[1].lower() for row in header[index + 1:] if row.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{path}: the header has no variable or point count") from None
+    if "complex" in fields.get("flags", ""):
+        raise SpiceError(f"{path}: complex plots are not read")
+    if len(names) != count:
+        raise SpiceError(f"{path}: the header lists {len(names)} of {count} variables")
+    data = content[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * count * points:
+        raise SpiceError(f"{path}: {len(data)} bytes of data, not {8 * count * points}; the file is cut short")
+    table = np.frombuffer(data, dtype="<f8").reshape(points, count)
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
 
 
 def values(log):

@@ -2,7 +2,7 @@
 
 kantri sizes comparators for the SKY130 low-threshold devices at a 1.2 V supply, and checks each of its predictions against ngspice. It is proved on the echo comparator of a wearable ultrasound bladder monitor, which marks the front-wall and back-wall echoes at the output of the time-gain amplifier so that the wall depth follows from their gap.
 
-The block is built from xschem schematics, Magic layout scripts and ngspice benches. Two of its cells are drawn and laid out: the stage 1 preamp `ec_preamp` and the replica-loop bias `ec_bias` that sets every tail current. The rest of the block and the sizing engine are being built, and every part that is missing stands as a row in `signoff/pending`.
+The block is built from xschem schematics, Magic layout scripts and ngspice benches. Two of its cells are drawn and laid out: the stage 1 preamp `ec_preamp` and the replica-loop bias `ec_bias` that sets every tail current. The first part of the sizing engine, the gm/ID tables of the kit devices and the load resistor (`kantri tables`, described in the datasheet *kantri tables: gm/ID and load tables*), is built. The rest of the block and of the engine are being built, and every part that is missing stands as a row in `signoff/pending`.
 
 ## 1 Commands
 
@@ -11,7 +11,7 @@ On a fresh machine with the tools of section 2, the two commands below do the wh
 | command | what it does |
 |---|---|
 | `make signoff` | installs the Python package, builds every netlist and layout from source, and runs `signoff run signoff/echo_comparator.toml` |
-| `make check` | the same set-up and build, then the project's own layout check (`make check-layout`), the tests (`pytest`) and the whole sign-off run |
+| `make check` | the same set-up and build, the gm/ID tables (`make tables`), the project's own layout check (`make check-layout`), the tests (`pytest`) and the whole sign-off run |
 
 CI runs `.ci/run`, which calls `make check`, prints `signoff/pending`, and ends with its run time and core count.
 
@@ -26,11 +26,11 @@ The project needs the tools below. They are not installed by the project, except
 | xschem 3.4 | schematics and their netlists, with the PDK's xschemrc |
 | Magic 8.3, netgen | layout from Tcl scripts; LVS runs inside `signoff` |
 | KLayout | the PDK's DRC deck inside `signoff`, and the Python module of the project's own layout check |
-| Python 3.11 | the `kantri` package and its tests (numpy, klayout, pytest) |
+| Python 3.11 | the `kantri` package and its tests (numpy, scipy, matplotlib, klayout, pytest) |
 
 Only the last line of `signoff run`, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is not a sign-off. The configuration is `signoff/echo_comparator.toml`, and it includes the locked specification `signoff/echo_comparator.limits.toml`, which is never edited here.
 
-The request names numpy, scipy, pandas and spicelib for the sizing engine. Only numpy is imported so far, so the package lists numpy and klayout alone, and the others are added with the part that imports them. The ngspice runs of the project are started by `kantri.spice`, a small runner that writes the kit's corner files into each deck and reads back the `name = value` lines. spicelib is meant for the many parallel runs of the gm/ID tables and comes in with them.
+The request names numpy, scipy, pandas and spicelib for the sizing engine. numpy and scipy are imported, and matplotlib draws the table plots. pandas is added with the part that imports it. spicelib is not used. Its raw-file reader took about 20 ms a vector on the 3841-vector sweeps of the tables (spicelib 1.6.4), so `kantri.spice` reads the binary raw files itself and starts every ngspice run, writing the kit's corner files into each deck and running one thread in its own folder (tables datasheet, section 4).
 
 ## 3 Layout of the project
 
@@ -38,13 +38,13 @@ The folders are given below.
 
 | folder | contents |
 |---|---|
-| `kantri/` | the Python package: netlist reader, sizes check, layout check, measurements, ngspice runner |
+| `kantri/` | the Python package: gm/ID tables and plots, netlist reader, sizes check, layout check, measurements, ngspice runner |
 | `design/echo_comparator/` | xschem schematics and symbols, and `sizes.toml`, the one source of device sizes |
 | `layout/` | Magic Tcl scripts that draw each cell from `sizes.toml`, and the groups of the own layout check |
 | `benches/` | ngspice benches and bench scripts run by `signoff`; `benches/study/` holds runs made outside CI |
 | `signoff/` | sign-off configuration, locked specification and the list of open items |
 | `views/` | committed hand-over views (LEF) |
-| `doc/` | cell datasheets and the design review record |
+| `doc/` | cell datasheets, the tables datasheet with its plots, and the design review record |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written by the project, `tests/faults/` the planted faults |
 
 Everything under `build/` is made by the commands above and is never committed.
