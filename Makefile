@@ -15,7 +15,7 @@ VIEWS    := $(CELLS:%=views/%.lef)
 
 export PDK_ROOT PDK
 
-.PHONY: all setup tables plot netlist layout check-layout views test signoff check clean
+.PHONY: all setup tables pelgrom plot netlist layout check-layout views test signoff check clean
 
 all: netlist layout
 
@@ -45,6 +45,17 @@ $(TABLES): kantri/tables.py kantri/spice.py signoff/echo_comparator.limits.toml 
 
 plot: tables
 	$(PYTHON) -m kantri plot --out doc/tables
+
+# ==================================================================
+# Mismatch coefficients
+# ==================================================================
+
+PELGROM := build/pelgrom/coefficients.json
+
+pelgrom: $(PELGROM)
+
+$(PELGROM): kantri/pelgrom.py kantri/spice.py | setup
+	$(PYTHON) -m kantri pelgrom
 
 # ==================================================================
 # Netlists
@@ -93,7 +104,7 @@ check-layout: layout
 	$(PYTHON) -m kantri check-layout --config layout/check_layout.toml \
 	  --sizes design/echo_comparator/sizes.toml $(LAYOUTS)
 
-test: setup tables netlist layout check-layout
+test: setup tables pelgrom netlist layout check-layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup netlist layout

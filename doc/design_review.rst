@@ -28,10 +28,10 @@ and a 2.77 pF MiM Cin. The replica-loop bias ``ec_bias`` holds the tail units at
 specification corners on the extracted netlists, and the project's own rows hold its figures. Each
 row of the specification still stands in the sign-off's pending list.
 
-The gm/ID tables of the sizing engine are built and proved (section 6). Where a cover does not
-exist yet, the status names the part of the work that brings it. The parts are:
+The gm/ID tables and the mismatch coefficients of the sizing engine are built and proved (section
+6). Where a cover does not exist yet, the status names the part of the work that brings it. The
+parts are:
 
-- Pelgrom fit, which brings the mismatch coefficients
 - stage, speed and switch equations
 - offset, kT/C, injection and noise equations
 - block benches and faults, a later part that is not yet an issue
@@ -467,11 +467,11 @@ below. The first column names each one here.
      - Row ``stage1_node``; test ``test_tail_is_four_replica_units``.
      - Built: the stage 1 tail is four replica units within 0.1 % at tt (run T2).
 
-6 Findings of the table proofs
-==============================
+6 Findings of the table and mismatch proofs
+===========================================
 
-Building and proving the gm/ID tables found the cases below (runs G1 and G2 of the tables
-datasheet).
+Building and proving the gm/ID tables and the mismatch fit found the cases below (runs G1 and G2
+of the tables datasheet, run M1 of the mismatch datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -505,3 +505,13 @@ datasheet).
      - Currents and voltages are stored as magnitudes.
      - Off-grid proofs of pfet_01v8_lvt against ``.op``.
      - Built.
+   * - P1
+     - The offset coefficient is one figure for every geometry, but the PMOS gate-source difference
+       follows 0.855 of the threshold difference at W 10 um L 0.5 um against 0.89 for the fitted
+       geometries. A 600-pair run of that device came out 11 % under the prediction.
+     - low
+     - None yet. The error is about 4 % on the safe side; the offset equations may take the
+       transfer of the pair's own geometry.
+     - Tests ``test_offset_follows_threshold_as_the_fit_says`` and
+       ``test_offset_coefficient_predicts_a_geometry_outside_the_fit``, the second expected to fail.
+     - Listed miss (mismatch datasheet, section 4).

@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from kantri import layout_check, sizes, spice, tables
+from kantri import layout_check, pelgrom, sizes, spice, tables
 from kantri.netlist import NetlistError
 
 
@@ -59,6 +59,23 @@ def build_tables(arguments):
     return 0
 
 
+def fit_pelgrom(arguments):
+    try:
+        record, seconds = pelgrom.build(arguments.device or tuple(pelgrom.DENSITY), arguments.pairs,
+                                        arguments.out, arguments.jobs,
+                                        report=lambda line: print(line, flush=True))
+    except (pelgrom.PelgromError, tables.TableError, spice.SpiceError) as error:
+        print(f"pelgrom: {error}", file=sys.stderr)
+        return 2
+    for name, entry in record["devices"].items():
+        avt, offset, beta = entry["vth_pair"], entry["vgs_pair"], entry["beta"]
+        print(f"pelgrom: {name} AVT {avt['coefficient']:.2f} +- {avt['interval_95']:.2f} mV um "
+              f"(kit {entry['kit_avt']:g}), offset {offset['coefficient']:.2f} +- {offset['interval_95']:.2f} mV um, "
+              f"Abeta {beta['coefficient']:.3f} +- {beta['interval_95']:.3f} % um")
+    print(f"pelgrom: {record['pairs']} pairs a geometry in {seconds:.0f} s")
+    return 0
+
+
 def plot_tables(arguments):
     from kantri import plot
 
@@ -96,6 +113,13 @@ def main(argv=None):
     build.add_argument("--out", default=str(tables.FOLDER))
     build.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (cores by default)")
     build.set_defaults(run=build_tables)
+
+    fit = commands.add_parser("pelgrom", help="mismatch coefficients from pair Monte Carlo")
+    fit.add_argument("--device", action="append", help="one device (repeat for more); both LVT devices by default")
+    fit.add_argument("--pairs", type=int, default=pelgrom.PAIRS, help="pairs a geometry")
+    fit.add_argument("--out", default=str(pelgrom.FOLDER))
+    fit.add_argument("--jobs", type=int, default=None)
+    fit.set_defaults(run=fit_pelgrom)
 
     draw = commands.add_parser("plot", help="gm/ID plots of the tables for the datasheet")
     draw.add_argument("--tables", default=str(tables.FOLDER))

@@ -5,6 +5,8 @@
 import os
 import re
 import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -151,3 +153,20 @@ def values(log):
             if parsed is not None:
                 found[match[1].lower()] = parsed
     return found
+
+
+def parallel(tasks, jobs, tag, report, errors=()):
+    """Run {label: callable} on a pool, a progress line each. Returns (results, failures)."""
+    started = time.monotonic()
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        futures = {pool.submit(task): label for label, task in tasks.items()}
+        for done, future in enumerate(as_completed(futures), start=1):
+            label = futures[future]
+            try:
+                results[label] = future.result()
+                report(f"{tag}: [{done}/{len(tasks)}] {label} in {time.monotonic() - started:.1f} s")
+            except (SpiceError,) + tuple(errors) as error:
+                failures.append(f"{label}: {error}")
+                report(f"{tag}: [{done}/{len(tasks)}] {label} FAILED: {error}")
+    return results, failures

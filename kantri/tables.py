@@ -10,8 +10,8 @@ import shutil
 import time
 import tomllib
 import zipfile
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -380,30 +380,16 @@ def build(names, corners, folder=FOLDER, jobs=None, resistor=True, report=print)
         if process not in PROCESSES or temp not in TEMPERATURES:
             raise TableError(f"corner {process} {temp:g} C is outside the table grid")
 
-    work = [(device_.name, process, temp) for device_ in chosen for process, temp in corners]
+    tasks = {}
+    for device_ in chosen:
+        for process, temp in corners:
+            tasks[f"{device_.name} {process} {temp:g} C"] = partial(build_transistor, device_.name, process, temp, folder)
     if resistor:
-        work.append((RESISTOR, None, None))
-    jobs = jobs or os.cpu_count() or 1
-    failures = []
+        tasks[f"{RESISTOR} at every passive corner"] = partial(build_resistor, folder)
     started = time.monotonic()
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {}
-        for name, process, temp in work:
-            if name == RESISTOR:
-                futures[pool.submit(build_resistor, folder)] = f"{name} at every passive corner"
-            else:
-                future = pool.submit(build_transistor, name, process, temp, folder)
-                futures[future] = f"{name} {process} {temp:g} C"
-        for done, future in enumerate(as_completed(futures), start=1):
-            label = futures[future]
-            try:
-                future.result()
-                report(f"tables: [{done}/{len(work)}] {label} in {time.monotonic() - started:.1f} s")
-            except (spice.SpiceError, TableError) as error:
-                failures.append(f"{label}: {error}")
-                report(f"tables: [{done}/{len(work)}] {label} FAILED: {error}")
+    _, failures = spice.parallel(tasks, jobs, "tables", report, (TableError,))
     if failures:
-        raise TableError(f"{len(failures)} of {len(work)} tables failed; the first: {failures[0]}")
+        raise TableError(f"{len(failures)} of {len(tasks)} tables failed; the first: {failures[0]}")
     return time.monotonic() - started
 
 
