@@ -220,7 +220,9 @@ The findings, their fixes and the state of their cover are given in the table be
      - Stage operating point at ss_cold res high and ff_hot res low. Crossing run with scaled R.
      - Built. ``ec_bias`` holds stage 1 at 0.349 V to 0.353 V at the five corners with their res
        corners (row ``stage1_node``, run S2). The resistor is now high_po, whose coefficient
-       ngspice applies, so no hand scaling is needed (T1).
+       ngspice applies, so no hand scaling is needed (T1). The replica and node equations and the
+       switch on-resistance with its body effect agree with the schematic at the five corners (run
+       E1, equations report).
    * - S2
      - With tau1 = R C of 16 ns to 22 ns, stage 1 needs about 1.8 tau1 to unwind from -5 to +1 units.
        A hand model gives 55 ns to 65 ns at ss_cold, and 21.7 ns needs about 9.5 uA per stage 1 tail.
@@ -229,7 +231,9 @@ The findings, their fixes and the state of their cover are given in the table be
        27 C eases the stage 2 area. Fallbacks are a third auto-zeroed stage or a clamped stage 1
        swing.
      - Delay proof at ss_cold and ss_hot. Delay row.
-     - Stage, speed and switch equations (50 mV unwind, offset-forced capacitance).
+     - The W8 path netlist and its delay run exist: 12.0 ns and 15.1 ns at ss_cold, 14.2 ns and
+       18.2 ns at ss_hot for the rising and falling edges from the 50 mV start, with no wiring (run
+       D1). The delay equation is not written yet.
    * - S3
      - tau1 = R C does not depend on current. Halving the tail moves a 21.7 ns design only to 23.4 ns
        to 24.7 ns.
@@ -238,8 +242,10 @@ The findings, their fixes and the state of their cover are given in the table be
        entry names spec:offset, which a halved A1 breaks. A miss is listed and the design keeps its
        sizes.
      - The two fault entries.
-     - Prediction with stage, speed and switch equations. Both fault entries are in the sign-off
-       and stand open until the delay and offset benches exist.
+     - The stage part is predicted and proved: half the tail current, A1 at 0.58 of its value and
+       tau1 within 8 % (run E1). The fault-case delay and offset wait for the delay and offset
+       equations. Both fault entries are in the sign-off and stand open until the delay and offset
+       benches exist.
    * - S4
      - Six fault entries with their rebuilds bring CI to about 187 core-minutes, 95 minutes on 2
        cores.
@@ -470,8 +476,9 @@ below. The first column names each one here.
 6 Findings of the table and mismatch proofs
 ===========================================
 
-Building and proving the gm/ID tables and the mismatch fit found the cases below (runs G1 and G2
-of the tables datasheet, run M1 of the mismatch datasheet).
+Building and proving the gm/ID tables, the mismatch fit and the stage equations found the cases
+below (runs G1 and G2 of the tables datasheet, run M1 of the mismatch datasheet, run E1 of the
+equations report).
 
 .. list-table::
    :header-rows: 1
@@ -504,6 +511,14 @@ of the tables datasheet, run M1 of the mismatch datasheet).
      - medium
      - Currents and voltages are stored as magnitudes.
      - Off-grid proofs of pfet_01v8_lvt against ``.op``.
+     - Built.
+   * - G4
+     - The load table was built at tt only, but the FET corner files also set the resistor's poly
+       width, so ss and ff read 3 % off. The stage equations then missed the tail current by 3.4 %.
+     - medium
+     - The load table is built at each process.
+     - Test ``test_resistor_agrees_with_direct_run`` at ss_cold and ff_hot; the tail current proof
+       of the stage equations (within 0.2 %, run E1).
      - Built.
    * - P1
      - The offset coefficient is one figure for every geometry, but the PMOS gate-source difference

@@ -57,10 +57,12 @@ reads as an NMOS.
 The drain capacitance of a device is therefore capbd plus its overlap (the model's cgdo times W),
 not cdd, which falls to a few aF in saturation.
 
-The load table holds, for the nom, low and high res and cap corners against temperature, the ohms
-per drawn square (0.35 um) of the body, the ohms of both heads, and the capacitance to the substrate
-per um of length and of both ends. It is built from strips of 10 um and 100 um, so a strip of any
-length is exact. ngspice applies this resistor's temperature coefficient, and the table reads
+The load table holds, for each process and for the nom, low and high res and cap corners against
+temperature, the ohms per drawn square (0.35 um) of the body, the ohms of both heads, and the
+capacitance to the substrate per um of length and of both ends. It is built from strips of 10 um and
+100 um, so a strip of any length is exact. The process is an axis because the FET corner files also
+set the poly width of the resistor (``sw_polycd``, 5.5 nm at ss and ff), which puts ss about 3 %
+under tt at the same res corner. ngspice applies this resistor's temperature coefficient, and the table reads
 97.6 kohm, 100.5 kohm and 106.6 kohm at -40 C, 27 C and 125 C for 100 um at nom (run G1).
 
 2 Grid
@@ -131,7 +133,9 @@ rather than spicelib's runner, because each run writes the corner files into its
 thread in its own folder.
 
 Run G1 is ``kantri tables`` on the set of ``make tables``: 21 device tables and the load table, 22
-ngspice processes on 8 cores, in 4 min 24 s of wall time and 27 core-minutes. The nfet_01v8
+ngspice processes on 8 cores, in 4 min 24 s of wall time and 27 core-minutes. The load table was
+built at tt only in that run. It is now built at each process (three short runs), and the load
+figures below are from that build. The nfet_01v8
 processes are the longest, at about 3.5 min each under full load. The time on 2 cores was not
 measured. This is a benchmark figure, not a timed test.
 
@@ -205,7 +209,8 @@ The other proofs are listed below.
        and tt (NMOS), and flicker at 1 MHz is more than twice that at 3 MHz.
    * - load
      - Resistance within 0.1 % at grid temperatures and 0.5 % between them, and capacitance within
-       1 %, against a direct run at four corner and temperature pairs; high > nom > low.
+       1 %, against a direct run at tt, ss_cold and ff_hot with their res corners and at tt 60 C;
+       high > nom > low, and ss 1 % to 5 % under tt.
    * - repeat
      - A second build of nfet_01v8_lvt at tt 27 C is identical to the first.
    * - bad input

@@ -55,7 +55,7 @@ def build_tables(arguments):
     except (tables.TableError, spice.SpiceError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 2
-    print(f"tables: {len(names) * len(corners) + 1} tables in {seconds:.0f} s on {arguments.jobs or os.cpu_count()} workers")
+    print(f"tables: {len(names) * len(corners) + len({process for process, _ in corners})} tables in {seconds:.0f} s on {arguments.jobs or os.cpu_count()} workers")
     return 0
 
 

@@ -62,8 +62,8 @@ def resistor_figure(folder):
     figure, axes = pyplot.subplots(figsize=(5.5, 3.8))
     temps = np.linspace(tables.TEMPERATURES[0], tables.TEMPERATURES[-1], 34)
     for passive, colour in zip(tables.PASSIVES, ("black", "tab:red", "tab:blue")):
-        resistor = tables.Resistor(passive, folder)
-        axes.plot(temps, [resistor.at("r_square", temp) for temp in temps], color=colour, label=f"res {passive}")
+        resistor = tables.Resistor("tt", passive, folder)
+        axes.plot(temps, [resistor.at("r_square", temp) for temp in temps], color=colour, label=f"tt, res {passive}")
     axes.set(xlabel="temperature (C)", ylabel="ohm per drawn square")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)

@@ -178,8 +178,8 @@ def transistor_deck(device_, process, temp):
     return "\n".join(lines)
 
 
-def resistor_deck(passive):
-    lines = [f"* kantri table {RESISTOR} {passive}", spice.models("tt", passive).rstrip(), ".temp 27"]
+def resistor_deck(process, passive):
+    lines = [f"* kantri table {RESISTOR} {process} {passive}", spice.models(process, passive).rstrip(), ".temp 27"]
     for index, length in enumerate(RESISTOR_LENGTHS):
         lines.append(f"vr{index} r{index} 0 dc 1")
         lines.append(f"xr{index} r{index} 0 0 {RESISTOR} l={length:g}")
@@ -332,8 +332,13 @@ def build_transistor(name, process, temp, folder=FOLDER, runs=None):
     return path
 
 
-def build_resistor(folder=FOLDER, runs=None):
-    runs = Path(runs or Path(folder) / "runs") / RESISTOR
+def build_resistor(process, folder=FOLDER, runs=None):
+    """The load resistor at one process, every passive corner and temperature.
+
+    The process matters, because the FET corner files also move the poly
+    width (sw_polycd, 5.5 nm a side at ss and ff), which shifts R by 3 %.
+    """
+    runs = Path(runs or Path(folder) / "runs") / RESISTOR / process
     shutil.rmtree(runs, ignore_errors=True)
     shape = (len(PASSIVES), len(TEMPERATURES))
     arrays = {name: np.empty(shape) for name in ("r_square", "r_ends", "c_um", "c_ends")}
@@ -341,7 +346,7 @@ def build_resistor(folder=FOLDER, runs=None):
     for p_index, passive in enumerate(PASSIVES):
         deck = runs / passive / "deck.sp"
         deck.parent.mkdir(parents=True)
-        deck.write_text(resistor_deck(passive))
+        deck.write_text(resistor_deck(process, passive))
         found = spice.values(spice.execute(deck))
         for t_index, temp in enumerate(TEMPERATURES):
             tag = corner_name(passive, temp).lower()
@@ -349,7 +354,7 @@ def build_resistor(folder=FOLDER, runs=None):
                 short, long = (found[f"r_{tag}_{index}"] for index in range(2))
                 c_short, c_long = (found[f"c_{tag}_{index}"] for index in range(2))
             except KeyError as error:
-                raise TableError(f"the resistor run at {passive} printed no {error}") from None
+                raise TableError(f"the resistor run at {process} {passive} printed no {error}") from None
             per_square = (long - short) / (squares[1] - squares[0])
             per_um = (c_long - c_short) / (RESISTOR_LENGTHS[1] - RESISTOR_LENGTHS[0])
             arrays["r_square"][p_index, t_index] = per_square
@@ -360,8 +365,9 @@ def build_resistor(folder=FOLDER, runs=None):
         if not np.all(np.isfinite(array)) or (name != "c_ends" and np.any(array <= 0)):
             raise TableError(f"the resistor table's {name} is not finite and positive")
     arrays["temp"] = np.array(TEMPERATURES)
-    meta = {"format": FORMAT, "device": RESISTOR, "passives": list(PASSIVES), "width": RESISTOR_WIDTH}
-    path = Path(folder) / RESISTOR / "passives.npz"
+    meta = {"format": FORMAT, "device": RESISTOR, "process": process, "passives": list(PASSIVES),
+            "width": RESISTOR_WIDTH}
+    path = Path(folder) / RESISTOR / f"{process}.npz"
     write_arrays(path, arrays, meta)
     return path
 
@@ -385,7 +391,8 @@ def build(names, corners, folder=FOLDER, jobs=None, resistor=True, report=print)
         for process, temp in corners:
             tasks[f"{device_.name} {process} {temp:g} C"] = partial(build_transistor, device_.name, process, temp, folder)
     if resistor:
-        tasks[f"{RESISTOR} at every passive corner"] = partial(build_resistor, folder)
+        for process in sorted({process for process, _ in corners}, key=PROCESSES.index):
+            tasks[f"{RESISTOR} {process} at every passive corner"] = partial(build_resistor, process, folder)
     started = time.monotonic()
     _, failures = spice.parallel(tasks, jobs, "tables", report, (TableError,))
     if failures:
@@ -530,14 +537,17 @@ def load(name, process, temp, folder=FOLDER):
 
 
 class Resistor:
-    """res_high_po_0p35 per square and per um against temperature, at one passive corner."""
+    """res_high_po_0p35 per square and per um against temperature, at one process and passive corner."""
 
-    def __init__(self, passive, folder=FOLDER):
+    def __init__(self, process, passive, folder=FOLDER):
+        if process not in PROCESSES:
+            raise TableError(f"unknown process '{process}' (one of {', '.join(PROCESSES)})")
         if passive not in PASSIVES:
             raise TableError(f"unknown passive corner '{passive}' (one of {', '.join(PASSIVES)})")
-        path = Path(folder) / RESISTOR / "passives.npz"
+        path = Path(folder) / RESISTOR / f"{process}.npz"
         arrays, meta = read_arrays(path, ("temp", "r_square", "r_ends", "c_um", "c_ends"))
         index = meta["passives"].index(passive)
+        self.process = process
         self.passive = passive
         self.temps = arrays["temp"]
         self.values = {name: arrays[name][index] for name in ("r_square", "r_ends", "c_um", "c_ends")}

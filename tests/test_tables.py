@@ -257,28 +257,36 @@ def test_noise_agrees_with_single_device_run(name, process, temp, point, tmp_pat
 # ==================================================================
 
 def test_resistor_agrees_with_direct_run(tmp_path):
+    # ss sits 3 % under tt through the poly width of the FET corner files, so a table built at
+    # tt alone would miss it
     length = 25.2
     body = (f"xr a 0 0 {tables.RESISTOR} l={length}\nva a 0 1\n"
             f"xc c c 0 {tables.RESISTOR} l={length}\nvc c 0 dc 0 ac 1\n"
             ".control\nop\nlet r = 1 / abs(i(va))\nprint r\nac lin 1 1e6 1e6\n"
             "let c = abs(imag(i(vc))) / (2 * pi * 1e6)\nprint c\n.endc")
-    for passive, temp in (("nom", 27.0), ("high", -40.0), ("low", 125.0), ("nom", 60.0)):
-        found = spice.run(body, tmp_path / f"{passive}{temp:g}", temp=temp, passive=passive)
-        resistor = tables.Resistor(passive, BUILT)
+    for process, passive, temp in (("tt", "nom", 27.0), ("ss", "high", -40.0), ("ff", "low", 125.0),
+                                   ("tt", "nom", 60.0)):
+        found = spice.run(body, tmp_path / f"{process}{passive}{temp:g}", process=process, temp=temp,
+                          passive=passive)
+        resistor = tables.Resistor(process, passive, BUILT)
         tolerance = 0.001 if temp in tables.TEMPERATURES else 0.005
         assert resistor.resistance(length, temp) == pytest.approx(found["r"], rel=tolerance)
         assert resistor.capacitance(length, temp) == pytest.approx(found["c"], rel=0.01)
+    typical, slow = (tables.Resistor(process, "high", BUILT).resistance(length, -40.0) for process in ("tt", "ss"))
+    assert 0.95 < slow / typical < 0.99
 
 
 def test_resistor_corners_and_coefficient():
-    nominal, low, high = (tables.Resistor(passive, BUILT) for passive in ("nom", "low", "high"))
+    nominal, low, high = (tables.Resistor("tt", passive, BUILT) for passive in ("nom", "low", "high"))
     assert high.resistance(100, 27) > nominal.resistance(100, 27) > low.resistance(100, 27)
     assert nominal.resistance(100, -40) < nominal.resistance(100, 27) < nominal.resistance(100, 125)
     assert nominal.resistance(100, 27) == pytest.approx(100.5e3, rel=0.005)
     with pytest.raises(tables.TableError, match="temp = 126 is outside"):
         nominal.resistance(100, 126)
     with pytest.raises(tables.TableError, match="unknown passive corner 'nokit'"):
-        tables.Resistor("nokit", BUILT)
+        tables.Resistor("tt", "nokit", BUILT)
+    with pytest.raises(tables.TableError, match="unknown process 'nokit'"):
+        tables.Resistor("nokit", "nom", BUILT)
 
 
 # ==================================================================
