@@ -109,7 +109,8 @@ The findings, their fixes and the state of their cover are given in the table be
        full length.
      - The bench ``stage1`` gives the hold current at the five corners (row ``stage1_hold``). At
        125 C it is 7.5 pA of junction leakage, not 0.4 pA, or 1.0 mV of common droop in 400 us
-       (run S2). Drift and threshold benches with block benches and faults.
+       (run S2). The off-current equation, channel and junction, predicts 7.4 pA there (run W1).
+       Drift and threshold benches with block benches and faults.
    * - L3
      - With the node near vdd, a 0.28 V upward excursion forward-biases the PMOS switch. The gate
        loses 0.4 V to 0.6 V and the block is blind until the next az.
@@ -118,8 +119,9 @@ The findings, their fixes and the state of their cover are given in the table be
        where the off switch passes 1 nA at ff_hot (0.3 mV/us). Switch length is a sizing variable.
      - Recovery bench at ff_hot with overload on each input in turn.
      - The switch current at the overload level is a row (``stage1_overload``) and misses it: 3.9 nA
-       at ff_hot, with the gate at -0.21 V (finding F4, run S2). Listed in ``signoff/pending``.
-       Recovery bench with block benches and faults.
+       at ff_hot, with the gate at -0.21 V (finding F4, run S2). Listed in ``signoff/pending``. The
+       off-current equation predicts 3.79 nA there (run W1), so the optimiser can hold it. Recovery
+       bench with block benches and faults.
    * - L4
      - A unit without its top-plate via leaves a node of capacitors alone. The DC matrix is singular
        and the run is void, and a crash does not count as a catch.
@@ -136,7 +138,9 @@ The findings, their fixes and the state of their cover are given in the table be
      - The delay equation takes its capacitance from the offset sizing. Resistor loads remove the
        PMOS load area, and the optimiser closes delay and current together.
      - Delay proof (equation against transient). Delay row at ss_hot.
-     - Stage, speed and switch equations.
+     - The delay equation takes each stage's load from the next stage's gates through its coupling
+       capacitor, and agrees with the W8 path within 15 % (run E2). The optimiser that closes delay
+       and current together is not written yet.
    * - B2
      - 288 core-minutes of ngspice and 6 serial minutes take 150 minutes on 2 cores. Pytest and the
        fault rebuilds were undercounted.
@@ -192,8 +196,8 @@ The findings, their fixes and the state of their cover are given in the table be
      - medium
      - Width axis, L = 3 um added, decks use ``m``.
      - Width and off-grid proofs of the tables, at points off the grid.
-     - Built, with more lengths than L = 3 um (finding G1). Off-grid lookups agree within 1.9 % in
-       id and gm at the five corners (run G2), and the decks use ``m`` only.
+     - Built, with more lengths than L = 3 um (finding Q1). Off-grid lookups agree within 1.9 % in
+       id and gm at the five corners (run G4), and the decks use ``m`` only.
    * - R8
      - The BSIM4 operating point carries no thermal or flicker density, and the tables alone give no
        noise.
@@ -231,9 +235,9 @@ The findings, their fixes and the state of their cover are given in the table be
        27 C eases the stage 2 area. Fallbacks are a third auto-zeroed stage or a clamped stage 1
        swing.
      - Delay proof at ss_cold and ss_hot. Delay row.
-     - The W8 path netlist and its delay run exist: 12.0 ns and 15.1 ns at ss_cold, 14.2 ns and
-       18.2 ns at ss_hot for the rising and falling edges from the 50 mV start, with no wiring (run
-       D1). The delay equation is not written yet.
+     - The delay equation includes the 50 mV start and agrees with the W8 path at the five corners
+       within 15 % on both edges (run E2). The path gives 12.0 ns and 15.1 ns at ss_cold and 14.2 ns
+       and 18.2 ns at ss_hot for the rising and falling edges, with no wiring (run D1).
    * - S3
      - tau1 = R C does not depend on current. Halving the tail moves a 21.7 ns design only to 23.4 ns
        to 24.7 ns.
@@ -243,9 +247,10 @@ The findings, their fixes and the state of their cover are given in the table be
        sizes.
      - The two fault entries.
      - The stage part is predicted and proved: half the tail current, A1 at 0.58 of its value and
-       tau1 within 8 % (run E1). The fault-case delay and offset wait for the delay and offset
-       equations. Both fault entries are in the sign-off and stand open until the delay and offset
-       benches exist.
+       tau1 within 8 % (run E1). The fault-case delay is predicted and held against the path with
+       the tail's L doubled (test ``test_tail_length_fault_delay``). The fault-case offset waits for
+       the offset equations. Both fault entries are in the sign-off and stand open until the delay
+       and offset benches exist.
    * - S4
      - Six fault entries with their rebuilds bring CI to about 187 core-minutes, 95 minutes on 2
        cores.
@@ -477,7 +482,7 @@ below. The first column names each one here.
 ===========================================
 
 Building and proving the gm/ID tables, the mismatch fit and the stage equations found the cases
-below (runs G1 and G2 of the tables datasheet, run M1 of the mismatch datasheet, run E1 of the
+below (runs G1 to G4 of the tables datasheet, run M1 of the mismatch datasheet, run E1 of the
 equations report).
 
 .. list-table::
@@ -490,29 +495,29 @@ equations report).
      - fix
      - covered by
      - status
-   * - G1
+   * - Q1
      - On the lengths of the plan, a pfet_01v8_lvt in weak inversion at ss_cold read 12 % high at
        L 0.6 um, because the reverse short-channel rise of the threshold bends log(id) against L.
        The kit's length bins also kink at their edges (0.5, 1.0, 2.0 um and more).
      - medium
      - Lengths added inside each bin and at 1.5 um, and a monotone cubic along log L.
      - Off-grid proofs at the five corners.
-     - Built: 1.9 % at worst in id and gm (run G2).
-   * - G2
+     - Built: 1.9 % at worst in id and gm for the LVT and switch devices (run G4).
+   * - Q2
      - The NMOS cgd and cdd change sign in weak inversion and fall to a few aF in saturation, where
        lookups miss 5 % by 30 % and more. Neither holds the overlap capacitance.
      - low
      - None in the tables. The equations take a drain's capacitance from capbd and the overlap.
      - Test ``test_drain_capacitances_in_saturation``, expected to fail.
      - Listed miss. In triode they agree within 5 %.
-   * - G3
+   * - Q3
      - The saved vectors of a PMOS DC sweep read id and vth positive, while the same device's
        ``.op`` reads them negative, so a table that flipped the PMOS sign stored negative currents.
      - medium
      - Currents and voltages are stored as magnitudes.
      - Off-grid proofs of pfet_01v8_lvt against ``.op``.
      - Built.
-   * - G4
+   * - Q4
      - The load table was built at tt only, but the FET corner files also set the resistor's poly
        width, so ss and ff read 3 % off. The stage equations then missed the tail current by 3.4 %.
      - medium
@@ -530,3 +535,11 @@ equations report).
      - Tests ``test_offset_follows_threshold_as_the_fit_says`` and
        ``test_offset_coefficient_predicts_a_geometry_outside_the_fit``, the second expected to fail.
      - Listed miss (mismatch datasheet, section 4).
+   * - Q5
+     - On the falling edge of the W8 path, stage 3 crosses 1.4 ns later than the delay equation
+       predicts at tt, because one side of the converter's input pair is in triode and its gate
+       charge, which the equation leaves out, loads the stage 3 output.
+     - low
+     - None yet. The equation is 10 % to 15 % fast on that edge, inside the 30 % band.
+     - Test ``test_both_edges_within_band``.
+     - Open in the equation; listed here.

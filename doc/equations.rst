@@ -1,18 +1,20 @@
-=============================================
-kantri equations: stage, replica and switch
-=============================================
+=====================================================
+kantri equations: stage, replica, switch and delay
+=====================================================
 
 1 Description
 =============
 
-The equations of ``kantri.stage`` predict the bias and the small-signal figures of a resistor-loaded
-PMOS stage from the gm/ID tables, the load table and the sizes file, with no simulator. Each is a
-plain function of a corner of the specification (process, temperature, supply and res corner) and
-returns SI units. They are written for stage 1 (``ec_preamp``) and the replica loop (``ec_bias``)
-and take the cell's groups from ``sizes.toml``, so the later stages use them once their cells are
-drawn.
+The equations of ``kantri.stage``, ``kantri.loop``, ``kantri.switch`` and ``kantri.delay`` predict
+the bias, the small-signal figures, the switch currents and the delay of the echo comparator's path
+from the gm/ID tables, the load table, the kit's model card and the sizes file, with no simulator.
+Each is a plain function of a corner of the specification (process, temperature, supply and res
+corner) and returns SI units. They take each cell's groups from ``sizes.toml``: stage 1
+(``ec_preamp``), the replica loop (``ec_bias``) and the first cut of the rest of the path at the
+probe point W8 (``ec_path``).
 
-The equations are given below.
+The stage and replica equations are given below. The loop, the switch off-current and the delay
+have sections of their own.
 
 .. list-table::
    :header-rows: 1
@@ -44,13 +46,12 @@ The equations are given below.
      - the same tail equation with the tail length doubled (half the current, a lower A1, the same
        R C)
 
-The junction and overlap come from the tables, not from cdd, which falls to a few aF in saturation
-(tables datasheet, section 5). The kit's LVT overlap is small (cgdo 2e-11 F/m, no fringe). A load
-strip is an RC line grounded at its far end, and one third of its capacitance is counted at the
-output.
+The junction and overlap come from the tables (capbd and cgdo), not from cdd, which falls to a few
+aF in saturation (tables datasheet, section 5). A load strip is an RC line grounded at its far end,
+and one third of its capacitance is counted at the output.
 
-2 Proofs
-========
+2 Stage and replica
+==================
 
 Each equation is compared with an independent ngspice run of the schematic netlists of
 ``ec_preamp`` and ``ec_bias`` (tests ``tests/test_stage.py``). One deck a corner holds the bias and
@@ -63,7 +64,7 @@ tables. The bands are 5 % on the tail current, 10 mV on the node, 20 mV on headr
 gain, bandwidth and on-resistance.
 
 The predictions beside the ngspice figures are given below (run E1,
-``benches/study/stage_proof.py``, on the tables of run G1). Each cell reads prediction / ngspice.
+``benches/study/stage_proof.py``, on the tables of run G3). Each cell reads prediction / ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +122,7 @@ The predictions beside the ngspice figures are given below (run E1,
 From ss_cold to ff_hot every figure moves the way the runs move, and the least tail margin is at
 ss_cold in both (test ``test_corners_move_as_predicted``). The tail current agrees within 0.2 %.
 It first missed by 3.4 % at ss and ff, because the load table had been built at tt only, and the
-FET corner files also move the poly width of the resistor (finding G4 of the design review). The
+FET corner files also move the poly width of the resistor (finding Q4 of the design review). The
 tail margin is up to 4 mV optimistic at ss_cold, where the tail nears its saturation voltage. The bandwidth here is that of the schematic with the stage 2 gate only; run S2
 on the extracted cell with Cc and the stage 2 gate gave 37 to 58 MHz.
 
@@ -149,30 +150,161 @@ The current halves and A1 falls to 0.58 of its clean value, while tau, which is 
 Every term after stage 1 is then divided by a smaller A1, which is why the offset row, not the
 delay row, is the one this fault can break (review finding S3).
 
-3 Inputs and limits
-===================
+3 Replica loop
+==============
 
-Each function refuses what it cannot answer. A current that no source voltage inside the table's
-grid can carry, a tail current that is not positive, an unknown corner, a garbled limits or sizes
-file, a replica whose strip differs from its divider's and missing tables each raise an error with
-the value that failed. ``worst`` picks the least or greatest figure over the corners and gives the
-same corner whatever order they come in.
+``kantri.loop`` builds the loop gain of ``ec_bias`` from its parts at the operating point: the
+replica path from vbp to the replica top, the input pair with its common source on ibias, the up and
+down nodes with their mirror loads and resistive arms, the push-pull output with the pull-up
+mirror's pole, and the vbp node, which carries the 25 tail gates of the block and the decap behind
+its two strips (the zero). The unity-gain frequency is found on the magnitude, and the phase margin
+is the phase there. The gate overlaps come from the tables (cgdo, cgso), the MiM per cap corner from
+the kit's capacitor parameters, and the drain's 40 % share of the channel charge from the cards'
+``xpart``.
 
-4 Not built yet
-===============
+The proof breaks the loop at the replica tail gate of the schematic, as the bench ``bias_loop``
+does on the extracted cell (tests ``tests/test_loop.py``). The bands are 20 % on the DC gain and on
+the unity-gain frequency and 10 degrees on the margin. The figures are given below (run L1,
+``benches/study/loop_proof.py``), prediction / ngspice.
 
-The equations below belong to the same part of the engine and are not written yet. Each stands as a
-row in ``signoff/pending``.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 24 24
 
-- Delay from the delay bench's 50 mV start, both edges. Its proof run exists (section 5).
-- The fault-case delay and offset of the tail length doubled; the stage 1 part is above.
-- Switch off-current at ff_hot in hold and at the overload level. The switch's gate is below its
-  source there (VGS of -0.35 V in hold, and forward body bias at -0.21 V of overload), outside the
-  table's grid, and the hold current of run S2 is junction leakage, which the tables do not hold.
-- Loop gain and phase margin of the replica loop. The bench ``bias_loop`` measures them on the
-  extracted netlist (77.6 to 82.2 degrees, run S2).
+   * - corner
+     - DC gain (dB)
+     - unity gain (MHz)
+     - phase margin (deg)
+   * - tt
+     - 54.35 / 54.35
+     - 1.126 / 1.157
+     - 85.7 / 85.2
+   * - ss_cold
+     - 54.50 / 54.41
+     - 1.437 / 1.457
+     - 88.6 / 88.2
+   * - ss_hot
+     - 53.12 / 53.18
+     - 0.841 / 0.856
+     - 87.2 / 86.8
+   * - ff_cold
+     - 54.77 / 54.74
+     - 1.392 / 1.435
+     - 84.2 / 83.8
+   * - ff_hot
+     - 49.65 / 49.87
+     - 0.662 / 0.677
+     - 86.0 / 85.6
 
-5 Path at W8
+The least margin is at ff_cold in both. The schematic has no wiring, which costs 3 to 7 degrees on
+the extracted cell (77.6 to 82.2 degrees, run S2). The model keeps the replica's own tail gate on
+vbp, which the bench moves to the break, so its unity-gain frequency reads 1.4 % to 3 % low.
+
+4 Switch off-current
+====================
+
+``kantri.switch`` gives the current into one terminal of the stage 1 auto-zero switch (nfet_01v8,
+W 0.42 um, L 0.5 um) with its gate at vss, as the sum of the channel and the terminal's junction to
+the body. The junction comes from the card's bin for the device (saturation current densities of the
+area and of the perimeter away from the gate, their temperature law and emission coefficient). It is
+reverse-biased in hold and forward-biased when the terminal falls to -0.21 V in overload. The
+channel is read from the table at its grid points and carried below the grid by the weak-inversion
+laws whose slopes the same points give (VGS below 0 V, VDS below 10 mV, forward body bias). Where
+those laws stop holding the function refuses: a terminal more than 0.3 V below the body or more than
+1.0 V above it, or a gate within 0.15 V of the threshold.
+
+The proof is a DC run of the switch alone at each corner (tests ``tests/test_switch.py``), with a
+band of 20 %. The figures are given below (run W1, ``benches/study/switch_proof.py``), prediction /
+ngspice. Hold is read twice: at a gmin of 1e-22 S, which shows the device, and at ngspice's default
+of 1e-12 S, which is what a bench reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 24 24
+
+   * - corner
+     - hold, device (A)
+     - hold, as a bench reads it (A)
+     - overload, -0.21 V (A)
+   * - tt
+     - 6.46e-16 / 6.46e-16
+     - 3.51e-13 / 3.51e-13
+     - -7.94e-11 / -7.88e-11
+   * - ss_cold
+     - 1.6e-20 / 0
+     - 3.50e-13 / 3.50e-13
+     - -1.10e-12 / -1.08e-12
+   * - ss_hot
+     - 7.06e-12 / 7.06e-12
+     - 7.41e-12 / 7.41e-12
+     - -1.92e-9 / -1.91e-9
+   * - ff_cold
+     - 1.6e-20 / 0
+     - 3.50e-13 / 3.50e-13
+     - -4.89e-12 / -4.85e-12
+   * - ff_hot
+     - 7.06e-12 / 7.06e-12
+     - 7.41e-12 / 7.41e-12
+     - -3.79e-9 / -3.78e-9
+
+At 125 C the hold current is junction leakage, 7.4 pA, as run S2 read on the extracted cell (7.5 pA
+at most), and the overload current at ff_hot is 3.79 nA against 3.88 nA there. Below 125 C a bench
+reads ngspice's floor, gmin times the node. Two cases are listed misses. The device's hold current
+at ss_cold and ff_cold, predicted at 1.6e-20 A, reads 0 A in ngspice, below its resolution of about
+2e-19 A (test ``test_hold_device``, expected to fail there). The channel part of hold lies four to
+five decades below the junction and is resolved only at ss_hot and ff_hot.
+
+5 Delay
+=======
+
+``kantri.delay`` integrates the path from the delay bench's start. Stages 1 to 3 are single-pole
+stages whose output saturates at I R (a tanh of the linear output), with the gains and time
+constants of the stage equations, each loaded by the next stage's gates through its coupling
+capacitor. The converter's output slews with its tail current, steered by the converter's gm. The
+common-source output moves with the difference of its nfet_01v8_lvt current and its one load unit,
+and each inverter node with the difference of its pfet_01v8 and nfet_01v8 currents, all read from
+the tables. The input steps from 50 mV on the far side of the trip point to 10 mV past it, and the
+delay ends when the output crosses vdd/2 into 0.5 pF. Wiring capacitance can be added on the output
+of each stage.
+
+The proof is the transient of the W8 path netlist (section 6) at the five corners, both edges,
+stepped about 0 V (tests ``tests/test_delay.py``), with a band of 30 %. The figures are given below
+(run E2, ``benches/study/delay_proof.py``), prediction / ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 26
+
+   * - corner
+     - rising edge (ns)
+     - falling edge (ns)
+   * - tt
+     - 10.00 / 10.79
+     - 12.00 / 13.88
+   * - ss_cold
+     - 11.61 / 12.06
+     - 13.63 / 15.06
+   * - ss_hot
+     - 13.04 / 14.31
+     - 15.81 / 18.11
+   * - ff_cold
+     - 7.74 / 8.20
+     - 9.06 / 10.56
+   * - ff_hot
+     - 9.46 / 10.59
+     - 10.64 / 12.22
+
+The model is 3 % to 15 % fast, more so on the falling edge. At tt it crosses each stage within
+0.35 ns of the run on the rising edge, but on the falling edge stage 3 crosses 1.4 ns later in the
+run than in the model. There one side of the converter's input pair is in triode with its output at
+the top, and its gate charge, which the model does not carry, holds back the stage 3 output. The
+falling edge is the slower one in both, and ss_hot is the slowest corner in both.
+
+For the stage 1 tail length doubled, the test runs the path with the tail's L set to 4 um at ss_hot
+and holds the prediction to the same band. The delay grows by less than half, as review finding S3
+says, because tau1 = R C does not change.
+
+6 Path at W8
 ============
 
 ``kantri.path`` writes a schematic-level netlist of one decision path, ``ec_path_w8``, from the
@@ -233,8 +365,27 @@ are given below (run D1, on the schematic, with no wiring).
 
 The falling edge is the slower one at every corner, as review finding F1 expects. Both are faster
 than the probe's 20.5 ns and 24.4 ns at ss_hot, because the probe carried 17 fF of wiring on each
-stage 1 output and this run carries none. A trial with 17 fF added there at ss_hot gave 18.75 ns
-and 22.64 ns, about 0.27 ns a fF, and that trial is not part of the committed bench. The trip
+stage 1 output and this run carries none. The delay equation with 17 fF added there at ss_hot gives
+17.67 ns and 20.36 ns, 0.27 ns a fF on both edges, as the architecture's estimate has it (run E2). The trip
 point of 0.52 mV at ff_hot is the systematic term of the converter's auto-zero level. In receive
 the converter's tail is starved while the output is high, so the path's receive current depends on
 the output state (10.6 uA to 14.5 uA).
+
+7 Inputs and limits
+===================
+
+Each function refuses what it cannot answer. A current that no source voltage inside the table's
+grid can carry, a tail current that is not positive, an unknown corner, a garbled limits or sizes
+file, a replica whose strip differs from its divider's and missing tables each raise an error with
+the value that failed. ``worst`` picks the least or greatest figure over the corners and gives the
+same corner whatever order they come in.
+
+``kantri.loop``, ``kantri.switch`` and ``kantri.delay`` refuse in the same way: missing tables or
+sizes groups, a garbled sizes file or model card, a switch voltage outside the range its laws hold,
+and a path whose output never crosses vdd/2 within 200 ns each raise an error.
+
+8 Not built yet
+===============
+
+The fault-case offset of the doubled tail length waits for the offset equations, and stands in
+``signoff/pending``. Its stage 1 part (A1 at 0.58 of its value) is in section 2.

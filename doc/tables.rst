@@ -7,9 +7,10 @@ kantri tables: gm/ID and load tables
 
 ``kantri tables`` characterises the devices that kantri sizes, from the kit's own models, so that
 the equations of the sizing engine can read any operating point without a simulator. The signal
-devices are ``sky130_fd_pr__nfet_01v8_lvt`` and ``sky130_fd_pr__pfet_01v8_lvt``, and the switch
-device is ``sky130_fd_pr__nfet_01v8``. The load resistor ``sky130_fd_pr__res_high_po_0p35`` has a
-table of its own.
+devices are ``sky130_fd_pr__nfet_01v8_lvt`` and ``sky130_fd_pr__pfet_01v8_lvt``, the switch
+device is ``sky130_fd_pr__nfet_01v8``, and ``sky130_fd_pr__pfet_01v8`` is the pull-up of the
+output inverters, which the delay equation needs. The load resistor
+``sky130_fd_pr__res_high_po_0p35`` has a table of its own.
 
 One ngspice process builds one device at one process corner and temperature. It loads the corner's
 files of ``libs.tech/combined/sky130.lib.spice`` and places one instance for every width, length and
@@ -41,6 +42,9 @@ reads as an NMOS.
      - BSIM4 intrinsic capacitances as ngspice reports them; cgs and cgd are the transcapacitances
        dQg/dVs and dQg/dVd, which are negative, and no overlap capacitance is in them
      - F
+   * - cgdo, cgso
+     - gate-drain and gate-source overlap capacitance
+     - F
    * - capbd, capbs
      - drain and source junction capacitance
      - F
@@ -54,8 +58,9 @@ reads as an NMOS.
      - derived on lookup: gm/ID, ID per um of width, gm / (2 pi cgg), gm/gds
      - 1/V, A/um, Hz, V/V
 
-The drain capacitance of a device is therefore capbd plus its overlap (the model's cgdo times W),
-not cdd, which falls to a few aF in saturation.
+The drain capacitance of a device is therefore capbd plus cgdo, not cdd, which falls to a few aF in
+saturation. The overlap is small on the LVT devices (cgdo 2e-11 F/m) and about 0.25 fF/um on
+nfet_01v8, where it is as large as the intrinsic gate capacitance of a short device.
 
 The load table holds, for each process and for the nom, low and high res and cap corners against
 temperature, the ohms per drawn square (0.35 um) of the body, the ohms of both heads, and the
@@ -63,7 +68,7 @@ capacitance to the substrate per um of length and of both ends. It is built from
 100 um, so a strip of any length is exact. The process is an axis because the FET corner files also
 set the poly width of the resistor (``sw_polycd``, 5.5 nm at ss and ff), which puts ss about 3 %
 under tt at the same res corner. ngspice applies this resistor's temperature coefficient, and the table reads
-97.6 kohm, 100.5 kohm and 106.6 kohm at -40 C, 27 C and 125 C for 100 um at nom (run G1).
+97.6 kohm, 100.5 kohm and 106.6 kohm at -40 C, 27 C and 125 C for 100 um at tt and nom (run G3).
 
 2 Grid
 ======
@@ -81,7 +86,7 @@ the threshold grows as 1/W.
      - 0.42, 1, 4, 10 um
    * - L, LVT devices
      - 0.35, 0.42, 0.5, 0.6, 0.7, 0.85, 1.0, 1.2, 1.4, 1.5, 1.7, 2.0, 2.5, 3.0, 3.5, 4.0 um
-   * - L, nfet_01v8
+   * - L, nfet_01v8 and pfet_01v8
      - 0.15, 0.165, 0.18, 0.2, 0.22, 0.25, 0.3 um, then the LVT lengths
    * - VGS
      - 0 to 1.2 V in 10 mV steps
@@ -132,12 +137,11 @@ byte. The binary raw files of each run are read by ``kantri.spice.read_raw``. sp
 rather than spicelib's runner, because each run writes the corner files into its deck and sets one
 thread in its own folder.
 
-Run G1 is ``kantri tables`` on the set of ``make tables``: 21 device tables and the load table, 22
-ngspice processes on 8 cores, in 4 min 24 s of wall time and 27 core-minutes. The load table was
-built at tt only in that run. It is now built at each process (three short runs), and the load
-figures below are from that build. The nfet_01v8
-processes are the longest, at about 3.5 min each under full load. The time on 2 cores was not
-measured. This is a benchmark figure, not a timed test.
+Run G3 is ``kantri tables`` on the set of ``make tables``: 28 device tables and the load tables of
+tt, ss and ff, 31 ngspice processes on 8 cores, in 8 min 38 s of wall time, while other simulation
+runs shared the machine. The nfet_01v8 and pfet_01v8 processes, with 23 lengths each, are the
+longest. The time on 2 cores was not measured. This is a benchmark figure, not a timed test. The
+earlier run G1 built the three first devices and a load table at tt only in 4 min 24 s.
 
 5 Proofs
 ========
@@ -145,18 +149,19 @@ measured. This is a benchmark figure, not a timed test.
 The proofs are tests in ``tests/test_tables.py``. The independent runs place each point on its own
 instance and nodes and read the operating point with ``.op``, at points off the grid in every axis
 (weak, moderate and strong inversion, a switch in triode with 0.7 V of body bias, and a long device).
-The worst error of each quantity over the five corners is given below (run G2,
-``benches/study/table_proof.py``, on the tables of run G1).
+The worst error of each quantity over the five corners is given below (run G4,
+``benches/study/table_proof.py``, on the tables of run G3).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 10 10 10 10 10 10
+   :widths: 22 10 10 10 10 10 10 10 10
 
    * - device
      - id
      - gm
      - cgg
      - cgs
+     - cgdo
      - capbd
      - capbs
      - gds
@@ -166,6 +171,7 @@ The worst error of each quantity over the five corners is given below (run G2,
      - +0.3 %
      - +0.5 %
      - -0.1 %
+     - -0.1 %
      - +0.4 %
      - +2.7 %
    * - pfet_01v8_lvt
@@ -173,6 +179,7 @@ The worst error of each quantity over the five corners is given below (run G2,
      - -1.4 %
      - -0.7 %
      - +2.1 %
+     - 0.0 %
      - -0.2 %
      - +0.3 %
      - +8.1 %
@@ -181,9 +188,19 @@ The worst error of each quantity over the five corners is given below (run G2,
      - +1.8 %
      - +0.4 %
      - +3.7 %
+     - 0.0 %
      - -0.2 %
      - +0.4 %
      - +2.6 %
+   * - pfet_01v8
+     - -2.9 %
+     - -2.7 %
+     - -0.7 %
+     - +2.4 %
+     - -0.1 %
+     - -0.2 %
+     - +0.4 %
+     - -8.6 %
 
 The bands are 3 % for id and gm and 5 % for the capacitances. gds has no band and is reported only.
 The other proofs are listed below.
@@ -218,15 +235,16 @@ The other proofs are listed below.
        match its axes, a cut raw file, a failed and a short sweep and an interrupted write each fail
        with a clear message and write no table. Each grid edge is looked up just inside and just past.
 
-The drain capacitances cgd and cdd of the NMOS devices are a listed miss. They are intrinsic only,
-change sign in weak inversion and fall to a few aF in saturation, where lookups miss 5 % by 30 % and
-more (test ``test_drain_capacitances_in_saturation``, expected to fail). In triode they agree within
-5 %, and the PMOS values keep one sign and agree within 1.5 % everywhere. The equations take a
+The drain capacitances cgd and cdd of nfet_01v8_lvt, nfet_01v8 and pfet_01v8 are a listed miss. They
+are intrinsic only, change sign in weak inversion and fall to a few aF in saturation, where lookups
+miss 5 % by 30 % and more (test ``test_drain_capacitances_in_saturation``, expected to fail). In
+triode they agree within 5 %, and those of pfet_01v8_lvt keep one sign and agree within 1.5 %
+everywhere. The equations take a
 drain's capacitance from capbd and the overlap, so they do not read cdd.
 
 The channel thermal noise of the kit's NMOS devices is well above the long-channel figure. At tt
 27 C and VDS 0.9 V, S / (4 kT gm) reads 1.2 to 1.8 for nfet_01v8_lvt at L 0.5 um and reaches 6 at
-L 2 um and VGS 1.2 V, while pfet_01v8_lvt reads 0.5 to 0.85 (run G1). The noise equations read the
+L 2 um and VGS 1.2 V, while pfet_01v8_lvt reads 0.5 to 0.85 (run G3). The noise equations read the
 table rather than assume a fixed gamma.
 
 6 Plots
@@ -234,9 +252,10 @@ table rather than assume a fixed gamma.
 
 The plots below show gm/ID against ID/W, fT and intrinsic gain against gm/ID at the five corners
 of the specification, at W 4 um, VDS 0.6 V and no body bias, for L 0.5 um and 2 um. They are made
-by ``make plot`` (``kantri plot``) from the tables of run G1, and each says so in its footer.
+by ``make plot`` (``kantri plot``) from the tables of run G3, and each says so in its footer.
 
 .. image:: tables/nfet_01v8_lvt.png
 .. image:: tables/pfet_01v8_lvt.png
 .. image:: tables/nfet_01v8.png
+.. image:: tables/pfet_01v8.png
 .. image:: tables/res_high_po_0p35.png

@@ -13,9 +13,6 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 SIZES = Path("design/echo_comparator/sizes.toml")
 
-# Gate-drain overlap of the kit's LVT cards (cgdo 2e-11 F/m, cf 0), per um of width
-OVERLAP = 2e-11 * 1e-6
-
 # A strip of the load is an RC line grounded at its far end; seen from the
 # driven end its own capacitance counts about one third toward the pole.
 LINE_SHARE = 1 / 3
@@ -109,13 +106,7 @@ def solve_gate(table, current, w, l, vsd):
     low, high = tables.VGS[1], tables.VGS[-1]
     if table.lookup("id", w, l, low, vsd, 0.0) > current or table.lookup("id", w, l, high, vsd, 0.0) < current:
         raise EquationError(f"no VSG carries {current * 1e9:.1f} nA in W {w:g} L {l:g} at VSD {vsd:.3f} V")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if table.lookup("id", w, l, middle, vsd, 0.0) > current:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+    return root(lambda vsg: table.lookup("id", w, l, vsg, vsd, 0.0) - current, low, high)
 
 
 # ==================================================================
@@ -153,26 +144,30 @@ def solve_source(table, current, w, l, gate, drain, vdd):
     if not low < high or excess(low) > 0 or excess(high) < 0:
         raise EquationError(f"no source voltage between {low:.3f} V and {high:.3f} V carries "
                             f"{current * 1e9:.1f} nA in W {w:g} L {l:g}")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if excess(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+    return root(excess, low, high)
+
+
+def root(function, low, high):
+    from scipy.optimize import brentq
+
+    return brentq(function, low, high, xtol=1e-7, maxiter=100)
 
 
 def stage(where, load_capacitance=0.0, gate_shift=0.0, tail_current=None, tail_length=None, sizes_path=SIZES,
-          folder=tables.FOLDER, cell="ec_preamp"):
+          folder=tables.FOLDER, cell="ec_preamp", prefix=""):
     """Operating point, gain and bandwidth of a PMOS pair on poly loads.
 
     The gates sit at the node that auto-zero leaves, I R, plus gate_shift
     (the common mode raised after release). load_capacitance is what the
     next stage puts on each output. Without a tail current the tail copies
     vbp, with its own length when tail_length is given (the fault case).
+    The groups are <prefix>pair, tail, load and switch of the cell.
     """
     groups = sizes.load(sizes_path, cell)
-    pair, tail, load = groups["pair"], groups["tail"], groups["load"]
+    try:
+        pair, tail, load, switch = (groups[prefix + name] for name in ("pair", "tail", "load", "switch"))
+    except KeyError as error:
+        raise EquationError(f"{sizes_path}: no group {cell}.{error.args[0]}") from None
     if tail_current is not None and tail_current <= 0:
         raise EquationError(f"tail current {tail_current:g} A is not positive")
     resistor = tables.Resistor(where.process, where.passive, folder)
@@ -193,10 +188,12 @@ def stage(where, load_capacitance=0.0, gate_shift=0.0, tail_current=None, tail_l
         stored = None
         for phase in ("az", "receive"):
             current = tail["units"] * replica(where, sizes_path, folder).unit_current
-            for _ in range(12):
+            for _ in range(30):
                 node, gate, source = settle(current, None if phase == "az" else stored + gate_shift)
-                current = tail["units"] * tail_table.lookup("id", tail["w"], tail_length or tail["l"], vsg,
-                                                            where.vdd - source, 0.0)
+                previous, current = current, tail["units"] * tail_table.lookup(
+                    "id", tail["w"], tail_length or tail["l"], vsg, where.vdd - source, 0.0)
+                if abs(current - previous) < 1e-6 * current:
+                    break
             if phase == "az":
                 stored = current / 2 * r_load
         tail_current = current
@@ -211,11 +208,10 @@ def stage(where, load_capacitance=0.0, gate_shift=0.0, tail_current=None, tail_l
 
     # Drain junction and overlap of the pair, one third of the load strips,
     # the auto-zero switch's junction, and the next stage
-    switch = groups["switch"]
     switch_table = tables.load(switch["model"], where.process, where.temp, folder)
     junction = switch_table.lookup("capbd", switch["w"], switch["l"], tables.VGS[0], tables.VDS[0],
                                    min(node, tables.VSB[-1]))
-    capacitance = (pair["units"] * (table.lookup("capbd", *point) + OVERLAP * pair["w"])
+    capacitance = (pair["units"] * (table.lookup("capbd", *point) + table.lookup("cgdo", *point))
                    + LINE_SHARE * load["units"] * resistor.capacitance(load["l"], where.temp)
                    + switch["units"] * junction + load_capacitance)
 

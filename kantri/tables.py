@@ -20,7 +20,7 @@ from kantri import spice
 
 FOLDER = Path("build/tables")
 LIMITS = Path("signoff/echo_comparator.limits.toml")
-FORMAT = 1
+FORMAT = 2
 
 
 class TableError(Exception):
@@ -50,7 +50,8 @@ NOISE_VGS = tuple(round(0.1 * step, 1) for step in range(2, 13))
 NOISE_VSB = (0.0, 0.4, 0.8)
 NOISE_FREQUENCIES = (1e6, 3e6)
 
-QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "capbd", "capbs")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cgdo", "cgso", "capbd",
+              "capbs")
 NOISE = ("thermal", "flicker_1meg", "flicker_3meg")
 DERIVED = ("gm_id", "id_w", "ft", "gain")
 
@@ -69,6 +70,7 @@ DEVICES = {
     "sky130_fd_pr__nfet_01v8_lvt": Device("sky130_fd_pr__nfet_01v8_lvt", 1, LENGTHS),
     "sky130_fd_pr__pfet_01v8_lvt": Device("sky130_fd_pr__pfet_01v8_lvt", -1, LENGTHS),
     "sky130_fd_pr__nfet_01v8": Device("sky130_fd_pr__nfet_01v8", 1, SWITCH_LENGTHS),
+    "sky130_fd_pr__pfet_01v8": Device("sky130_fd_pr__pfet_01v8", -1, SWITCH_LENGTHS),
 }
 RESISTOR = "sky130_fd_pr__res_high_po_0p35"
 RESISTOR_WIDTH = 0.35

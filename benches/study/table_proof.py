@@ -14,7 +14,7 @@ from test_tables import BUILT, CORNERS, POINTS, SWITCH_TRIODE, operating_points 
 
 from kantri import tables  # noqa: E402
 
-QUANTITIES = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdd", "capbd", "capbs")
+QUANTITIES = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdd", "cgdo", "capbd", "capbs")
 
 
 def main(folder):
