@@ -28,12 +28,12 @@ and a 2.77 pF MiM Cin. The replica-loop bias ``ec_bias`` holds the tail units at
 specification corners on the extracted netlists, and the project's own rows hold its figures. Each
 row of the specification still stands in the sign-off's pending list.
 
-The gm/ID tables and the mismatch coefficients of the sizing engine are built and proved (section
-6). Where a cover does not exist yet, the status names the part of the work that brings it. The
-parts are:
+The gm/ID tables, the mismatch coefficients and the stage, switch, delay, sampling and noise
+equations of the sizing engine are built and proved (section 6). Where a cover does not exist yet,
+the status names the part of the work that brings it. The parts are:
 
-- stage, speed and switch equations
-- offset, kT/C, injection and noise equations
+- the offset equation of the path
+- the optimiser
 - block benches and faults, a later part that is not yet an issue
 
 O1/L1/B1 and R7/R10 are merged into single rows, as in the findings. The severity of C1 to C4 is set
@@ -164,7 +164,8 @@ The findings, their fixes and the state of their cover are given in the table be
      - low
      - Noise decks place 1e15 ohm across each auto-zero switch.
      - Noise proof, which also prints the stage 1 operating point.
-     - Offset, kT/C, injection and noise equations.
+     - Built with 1e9 ohm, since 1e15 ohm lets the junction leakage pull the gates down (finding Q6).
+       The noise proof checks that the gates sit within 10 mV of their drains (run N1).
    * - B5
      - The kit varies only the threshold, and the Monte Carlo sees 3 uV of injection mismatch at the
        input, not 80 uV. Cin and Cc cut to a tenth grow the later terms about 2.5 times, to 1.8 mV to
@@ -173,8 +174,9 @@ The findings, their fixes and the state of their cover are given in the table be
      - Injection is predicted and proved by transient alone. The sizing report predicts the
        fault-case figure, and a second fault entry names the threshold row.
      - Fault entries on spec:offset and spec:threshold_dnl.
-     - Prediction with offset, kT/C, injection and noise equations. Both fault entries are in the
-       sign-off and stand open until the offset and threshold benches exist.
+     - Injection is predicted and proved by transient within 7 % (run K1). The fault-case figure
+       comes with the offset equation. Both fault entries are in the sign-off and stand open until
+       the offset and threshold benches exist.
    * - R4
      - Stage 3 rests at its balance point while az is high. At ss_cold out stood at 1.2 V through the
        whole auto-zero, a false echo mark at each transmit.
@@ -204,16 +206,17 @@ The findings, their fixes and the state of their cover are given in the table be
      - medium
      - Noise densities from ``.noise`` runs on a coarser grid.
      - Noise proof.
-     - Densities built: thermal and flicker drain noise from ``.noise`` contributions on a grid of
-       100 mV in VGS, within 2 % of a one-device run. The noise proof of the path comes with the
-       offset and noise equations.
+     - Built: thermal and flicker drain noise from ``.noise`` contributions on a grid of 100 mV in
+       VGS, within 2 % of a one-device run. The input noise equation agrees with ``.noise`` of the W8
+       path within 2 % at the five corners (run N1, equations report).
    * - R9
      - ``.noise`` of a switch on 0.5 pF integrates to 0.865 to 0.928 of sqrt(kT/C), outside a tight
        band.
      - low
      - A band of 20 %, which still exposes a factor of 2 in C.
      - kT/C proof.
-     - Offset, kT/C, injection and noise equations.
+     - Built: the switch's noise on 0.3 pF integrates to 0.91 to 0.94 of sqrt(kT/C) at the five
+       corners, inside the 20 % band (run K1, equations report).
    * - S1
      - At ss_cold with res high, tc1 (-2.6e-3 per K) and the 15 % corner put R1 at 1.37 times typical,
        the node at 0.55 V and 0 mV to 30 mV on the tail. At ff_hot the node falls to 0.27 V and A1 to
@@ -268,7 +271,7 @@ The findings, their fixes and the state of their cover are given in the table be
      - The replica loop holds I R at 0.4 V (A of about 4.8 at ff_hot). The budget is set at that
        lowest gain.
      - Offset row at ff_hot.
-     - Offset, kT/C, injection and noise equations (budget at the lowest gain).
+     - Offset equation (budget at the lowest gain).
    * - C1
      - At code 1 with a quiet input, the offset of stage 3 decides each path's output during az. Out
        turns valid on the edge that steps the DAC and can stay high for a full comparator delay,
@@ -337,7 +340,7 @@ The findings, their fixes and the state of their cover are given in the table be
      - medium
      - Only the last auto-zeroed stage leaves Vos / (1 + A); a staggered release.
      - Offset proof with mismatch on in one group at a time.
-     - Offset, kT/C, injection and noise equations.
+     - Offset equation.
    * - T5
      - The capacitor-cut fault left Cc3 at full size, which a 20-sample run catches only at times.
      - medium
@@ -543,3 +546,20 @@ equations report).
      - None yet. The equation is 10 % to 15 % fast on that edge, inside the 30 % band.
      - Test ``test_both_edges_within_band``.
      - Open in the equation; listed here.
+   * - Q6
+     - A shunt of 1e15 ohm across each open auto-zero switch, meant to give the floating gates
+       their level in a ``.noise`` run, pulls them to vss instead, because the switch junction leaks
+       up to 7 pA at 125 C (0.3 V low at tt).
+     - low
+     - 1e9 ohm, which holds the gates within 10 mV and corners with each coupling capacitor below
+       1 kHz.
+     - Test ``test_input_noise_against_path``, which checks the gates' level.
+     - Built.
+   * - Q7
+     - At ss_cold the converter's switch (nfet_01v8 W 0.42 um L 0.15 um) has a threshold of 0.95 V
+       with 0.35 V of body bias, above its 0.85 V of gate drive, so it closes only in weak
+       inversion.
+     - medium
+     - Open for the sizing engine: a wider or longer switch, or a T-switch as for the later stages.
+     - ``kantri.sampling`` refuses an injection estimate for a switch that is not on.
+     - Open. The W8 path's auto-zero still leaves a trip point of 0.18 mV at ss_cold (run D1).

@@ -1,20 +1,20 @@
-=====================================================
-kantri equations: stage, replica, switch and delay
-=====================================================
+=================================================
+kantri equations: stage, switch, delay and noise
+=================================================
 
 1 Description
 =============
 
-The equations of ``kantri.stage``, ``kantri.loop``, ``kantri.switch`` and ``kantri.delay`` predict
-the bias, the small-signal figures, the switch currents and the delay of the echo comparator's path
+The equations of ``kantri.stage``, ``kantri.loop``, ``kantri.switch``, ``kantri.delay``,
+``kantri.sampling`` and ``kantri.noise`` predict the bias, the small-signal figures, the switch
+currents, the delay, the sampled noise and charge and the input noise of the echo comparator's path
 from the gm/ID tables, the load table, the kit's model card and the sizes file, with no simulator.
 Each is a plain function of a corner of the specification (process, temperature, supply and res
 corner) and returns SI units. They take each cell's groups from ``sizes.toml``: stage 1
 (``ec_preamp``), the replica loop (``ec_bias``) and the first cut of the rest of the path at the
 probe point W8 (``ec_path``).
 
-The stage and replica equations are given below. The loop, the switch off-current and the delay
-have sections of their own.
+The stage and replica equations are given below. The others have sections of their own.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +267,7 @@ the tables. The input steps from 50 mV on the far side of the trip point to 10 m
 delay ends when the output crosses vdd/2 into 0.5 pF. Wiring capacitance can be added on the output
 of each stage.
 
-The proof is the transient of the W8 path netlist (section 6) at the five corners, both edges,
+The proof is the transient of the W8 path netlist (section 8) at the five corners, both edges,
 stepped about 0 V (tests ``tests/test_delay.py``), with a band of 30 %. The figures are given below
 (run E2, ``benches/study/delay_proof.py``), prediction / ngspice.
 
@@ -304,7 +304,114 @@ For the stage 1 tail length doubled, the test runs the path with the tail's L se
 and holds the prediction to the same band. The delay grows by less than half, as review finding S3
 says, because tau1 = R C does not change.
 
-6 Path at W8
+6 kT/C and charge injection
+===========================
+
+``kantri.sampling`` gives the kT/C noise sampled on a storage node, sqrt(kT/C), and the step that an
+NMOS auto-zero switch leaves on its node when it opens. The step is half the channel charge, the
+intrinsic gate-source and gate-drain capacitance integrated over VGS from 0 V to the closed gate's
+level (vdd less the node), plus the overlap times the gate's whole swing, over the node's
+capacitance. The gate is taken to fall faster than the node can follow, so the channel splits evenly
+between its ends. The sign is that of the electrons left behind: the node steps down.
+
+The proofs are a ``.noise`` run of the closed switch on 0.3 pF, integrated to 100 times its corner,
+and a transient of the switch opening with a 0.1 ns gate edge on 2.77 pF, 0.3 pF (stage 1 switch)
+and 0.2 pF (converter switch, L 0.15 um), with both ends at 0.35 V (tests
+``tests/test_sampling.py``). The bands are 20 % and 30 %. The figures are given below (run K1,
+``benches/study/sampling_proof.py``), prediction / ngspice, in uV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 20 20 20
+
+   * - corner
+     - kT/C, 0.3 pF
+     - stage 1 switch, 2.77 pF
+     - stage 1 switch, 0.3 pF
+     - converter switch, 0.2 pF
+   * - tt
+     - 117.5 / 109.3
+     - -120.1 / -126.8
+     - -1108.8 / -1169.7
+     - -766.5 / -804.4
+   * - ss_cold
+     - 103.6 / 94.2
+     - -97.0 / -103.5
+     - -895.3 / -954.2
+     - -665.0 / -684.6
+   * - ss_hot
+     - 135.4 / 126.9
+     - -134.5 / -143.5
+     - -1241.8 / -1323.4
+     - -753.5 / -795.0
+   * - ff_cold
+     - 103.6 / 95.6
+     - -114.3 / -119.8
+     - -1055.0 / -1104.7
+     - -778.4 / -816.7
+   * - ff_hot
+     - 135.4 / 127.2
+     - -148.4 / -155.5
+     - -1370.2 / -1434.3
+     - -878.9 / -942.5
+
+The switch's noise integrates to 0.91 to 0.94 of sqrt(kT/C), as review finding R9 expects. The
+injection is 4 % to 7 % under the transient at every corner. An earlier form that counted the
+channel only above the threshold and the overlap only below it read 0.55 to 0.77 of the runs; the
+charge of moderate inversion and the overlap over the whole swing make up the difference. At
+ss_cold the converter switch (W 0.42 um, L 0.15 um) has a threshold of 0.95 V with 0.35 V of body
+bias, above its 0.85 V of gate drive, so it closes only in weak inversion there.
+
+7 Input noise
+=============
+
+``kantri.noise`` integrates the input-referred noise of stages 1 to 3 over the receive band, 1 MHz
+to 3 MHz. Each stage contributes the thermal and flicker drain noise of its two pair sides (from the
+tables' noise grid, with the flicker density carried between its 1 MHz and 3 MHz points on its own
+slope) and the thermal noise of its two loads (4 kT/R), over its gm squared. Each is referred to the
+input through Cin's divider onto stage 1's gates and the gains and coupling dividers ahead of it.
+The tails are common to both sides and cancel. The converter comes after A1 A2 A3 and is left out.
+
+The proof is ``.noise`` of the W8 path in receive, from the input to the converter's gates
+(tests ``tests/test_noise.py``), with a band of 25 %. A shunt across each open auto-zero switch
+gives the floating gates their auto-zero level. The 1e15 ohm of the plan does not hold them, because
+the switch junctions leak up to 7 pA at 125 C and pull the gates to vss, so the shunt is 1e9 ohm,
+which holds them within 10 mV and puts its corner with each coupling capacitor below 1 kHz. The
+figures are given below (run N1, ``benches/study/noise_proof.py``), in uV rms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 26 22
+
+   * - corner
+     - prediction / ngspice
+     - stages 1, 2, 3 (prediction)
+     - thermal, flicker (prediction)
+   * - tt
+     - 42.7 / 42.9
+     - 40.0, 14.2, 5.0
+     - 41.2, 11.4
+   * - ss_cold
+     - 33.6 / 33.6
+     - 32.0, 9.8, 2.9
+     - 31.8, 10.7
+   * - ss_hot
+     - 58.9 / 58.7
+     - 54.6, 20.6, 8.0
+     - 57.6, 12.4
+   * - ff_cold
+     - 31.5 / 32.1
+     - 29.8, 9.7, 3.1
+     - 29.8, 10.3
+   * - ff_hot
+     - 56.6 / 57.5
+     - 50.3, 23.3, 11.1
+     - 55.3, 11.6
+
+Stage 1 dominates, and thermal noise dominates flicker in the band. The hot corners are noisiest
+because A1 is lowest there and thermal noise grows with temperature.
+
+8 Path at W8
 ============
 
 ``kantri.path`` writes a schematic-level netlist of one decision path, ``ec_path_w8``, from the
@@ -371,7 +478,7 @@ point of 0.52 mV at ff_hot is the systematic term of the converter's auto-zero l
 the converter's tail is starved while the output is high, so the path's receive current depends on
 the output state (10.6 uA to 14.5 uA).
 
-7 Inputs and limits
+9 Inputs and limits
 ===================
 
 Each function refuses what it cannot answer. A current that no source voltage inside the table's
@@ -384,8 +491,10 @@ same corner whatever order they come in.
 sizes groups, a garbled sizes file or model card, a switch voltage outside the range its laws hold,
 and a path whose output never crosses vdd/2 within 200 ns each raise an error.
 
-8 Not built yet
-===============
+10 Not built yet
+================
 
-The fault-case offset of the doubled tail length waits for the offset equations, and stands in
-``signoff/pending``. Its stage 1 part (A1 at 0.58 of its value) is in section 2.
+The input offset of the path after the staggered auto-zero, its Monte Carlo proof, and the offsets of
+the two offset faults (every auto-zero capacitor cut to a tenth, the stage 1 tail length doubled)
+are not written yet, and stand in ``signoff/pending``. The doubled tail's stage 1 part (A1 at 0.58
+of its value) is in section 2, and its delay in section 5.

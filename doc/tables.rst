@@ -139,8 +139,8 @@ thread in its own folder.
 
 Run G3 is ``kantri tables`` on the set of ``make tables``: 28 device tables and the load tables of
 tt, ss and ff, 31 ngspice processes on 8 cores, in 8 min 38 s of wall time, while other simulation
-runs shared the machine. The nfet_01v8 and pfet_01v8 processes, with 23 lengths each, are the
-longest. The time on 2 cores was not measured. This is a benchmark figure, not a timed test. The
+runs shared the machine. The CI run of the same set on a fresh clone took 8 min 9 s on 8 cores.
+The nfet_01v8 and pfet_01v8 processes, with 23 lengths each, are the longest. This is a benchmark figure, not a timed test. The
 earlier run G1 built the three first devices and a load table at tt only in 4 min 24 s.
 
 5 Proofs

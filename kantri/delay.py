@@ -90,42 +90,15 @@ def path(where, extra=(0.0, 0.0, 0.0), sizes_path=stage.SIZES, folder=tables.FOL
 
     extra is wiring capacitance added on each output of stages 1, 2 and 3.
     """
-    groups = sizes.load(sizes_path, "ec_path")
-    missing = [name for name in GROUPS if name not in groups]
-    if missing:
-        raise DelayError(f"{sizes_path}: no group ec_path.{missing[0]}")
+    found = path_points(where, sizes_path, folder, extra, tail_length)
+    groups, points, coupling = found.groups, found.points, found.coupling
+    balance, source = found.balance, found.converter_source
+    converter, converter_current, converter_gm = groups["converter_pair"], found.converter_current, found.converter_gm
+    mirror_device, unit = found.mirror, found.unit
     nfet = tables.load("nfet_01v8_lvt", where.process, where.temp, folder)
     pfet = tables.load("pfet_01v8_lvt", where.process, where.temp, folder)
     switch = tables.load("nfet_01v8", where.process, where.temp, folder)
-    unit = stage.replica(where, sizes_path, folder).unit_current
-
-    # Converter at balance: the mirror diode sets the level the common-source stage switches at
-    converter, mirror = groups["converter_pair"], groups["mirror"]
-    converter_current = groups["converter_tail"]["units"] * unit
-    mirror_device = Device(nfet, mirror["w"], mirror["l"], mirror["units"])
-    balance = solve_diode(mirror_device, converter_current / 2)
-
-    # Stages from the last back, each loaded by the next one's gates through its coupling capacitor
-    later = [("ec_path", "stage3_", groups["cc4"]), ("ec_path", "stage2_", groups["cc3"]),
-             ("ec_preamp", "", groups["cc"])]
-    three = stage.stage(where, cell="ec_path", prefix="stage3_", sizes_path=sizes_path, folder=folder)
-    source = stage.solve_source(pfet, converter_current / 2 / converter["units"], converter["w"], converter["l"],
-                                three.node, balance, where.vdd)
-    gate = converter["units"] * pfet.lookup("cgg", converter["w"], converter["l"], source - three.node,
-                                            source - balance, where.vdd - source)
-    converter_gm = converter["units"] * pfet.lookup("gm", converter["w"], converter["l"], source - three.node,
-                                                    source - balance, where.vdd - source)
-    points, coupling = [], []
-    for (cell, prefix, capacitor), wiring in zip(later, reversed(extra)):
-        series = mim(capacitor)
-        loaded = stage.stage(where, load_capacitance=series * gate / (series + gate) + wiring, cell=cell,
-                             prefix=prefix, sizes_path=sizes_path, folder=folder,
-                             tail_length=tail_length if cell == "ec_preamp" else None)
-        points.insert(0, loaded)
-        coupling.insert(0, series / (series + gate))
-        pair = groups[f"{prefix}pair"] if prefix else sizes.load(sizes_path, "ec_preamp")["pair"]
-        gate = pair["units"] * pfet.lookup("cgg", pair["w"], pair["l"], loaded.source - loaded.node,
-                                           loaded.source - loaded.node, where.vdd - loaded.source)
+    three = points[2]
 
     # Output nodes: converter, common-source stage and three inverters
     common = groups["common_source"]
@@ -210,6 +183,58 @@ def path(where, extra=(0.0, 0.0, 0.0), sizes_path=stage.SIZES, folder=tables.FOL
         delays.append(crossings["out"])
         timelines.append(crossings)
     return Delay(delays[0], delays[1], points, coupling, timelines)
+
+
+@dataclass
+class Points:
+    groups: dict
+    points: list
+    coupling: list
+    balance: float
+    converter_source: float
+    converter_current: float
+    converter_gm: float
+    mirror: Device
+    unit: float
+
+
+def path_points(where, sizes_path=stage.SIZES, folder=tables.FOLDER, extra=(0.0, 0.0, 0.0), tail_length=None):
+    """Stages 1 to 3 of the path, each loaded by the next one's gates through its coupling capacitor,
+    and the converter at balance, where the mirror diode sets the common-source stage's switching level.
+    """
+    groups = sizes.load(sizes_path, "ec_path")
+    missing = [name for name in GROUPS if name not in groups]
+    if missing:
+        raise DelayError(f"{sizes_path}: no group ec_path.{missing[0]}")
+    nfet = tables.load("nfet_01v8_lvt", where.process, where.temp, folder)
+    pfet = tables.load("pfet_01v8_lvt", where.process, where.temp, folder)
+    unit = stage.replica(where, sizes_path, folder).unit_current
+
+    converter, mirror = groups["converter_pair"], groups["mirror"]
+    converter_current = groups["converter_tail"]["units"] * unit
+    mirror_device = Device(nfet, mirror["w"], mirror["l"], mirror["units"])
+    balance = solve_diode(mirror_device, converter_current / 2)
+
+    later = [("ec_path", "stage3_", groups["cc4"]), ("ec_path", "stage2_", groups["cc3"]),
+             ("ec_preamp", "", groups["cc"])]
+    three = stage.stage(where, cell="ec_path", prefix="stage3_", sizes_path=sizes_path, folder=folder)
+    source = stage.solve_source(pfet, converter_current / 2 / converter["units"], converter["w"], converter["l"],
+                                three.node, balance, where.vdd)
+    bias = (converter["w"], converter["l"], source - three.node, source - balance, where.vdd - source)
+    gate = converter["units"] * pfet.lookup("cgg", *bias)
+    converter_gm = converter["units"] * pfet.lookup("gm", *bias)
+    points, coupling = [], []
+    for (cell, prefix, capacitor), wiring in zip(later, reversed(extra)):
+        series = mim(capacitor)
+        loaded = stage.stage(where, load_capacitance=series * gate / (series + gate) + wiring, cell=cell,
+                             prefix=prefix, sizes_path=sizes_path, folder=folder,
+                             tail_length=tail_length if cell == "ec_preamp" else None)
+        points.insert(0, loaded)
+        coupling.insert(0, series / (series + gate))
+        pair = groups[f"{prefix}pair"] if prefix else sizes.load(sizes_path, "ec_preamp")["pair"]
+        gate = pair["units"] * pfet.lookup("cgg", pair["w"], pair["l"], loaded.source - loaded.node,
+                                           loaded.source - loaded.node, where.vdd - loaded.source)
+    return Points(groups, points, coupling, balance, source, converter_current, converter_gm, mirror_device, unit)
 
 
 def solve_diode(device, current):
