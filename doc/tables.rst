@@ -95,7 +95,8 @@ the threshold grows as 1/W.
    * - VSB
      - 0, 0.2, 0.4, 0.6, 0.8, 1.0 V
    * - noise grid
-     - the same W, L and VDS; VGS 0.2 to 1.2 V in 100 mV steps; VSB 0, 0.4, 0.8 V
+     - the same W, L and VDS; VGS 0.2 to 1.2 V in 100 mV steps; VSB 0, 0.4, 0.8 V; the signal
+       devices only
    * - process, temperature
      - tt, ss, ff at -40, 27, 85 and 125 C (``kantri tables --full``)
 
@@ -107,8 +108,11 @@ and 0.25 um for nfet_01v8) also put kinks into every curve. Lengths were therefo
 bin and at the PMOS bin edge.
 
 CI and ``make tables`` build the corners of the specification (tt 27 C, ss and ff at -40 C and
-125 C) and tt at -40 C and 125 C, so that the corner order can be compared at one temperature. The
-85 C set and ss and ff at 27 C come from ``kantri tables --full``.
+125 C) for every device, and tt at -40 C and 125 C for the two LVT signal devices, so that their
+corner order can be compared at one temperature. The 85 C set and ss and ff at 27 C come from
+``kantri tables --full``. The noise densities are tabulated for the signal devices only. nfet_01v8
+and pfet_01v8 carry none, and their tables skip the added tt corners, because with 23 lengths each
+they are the longest runs of the set and the noise runs were 40 % of their time.
 
 3 Lookup
 ========
@@ -137,11 +141,15 @@ byte. The binary raw files of each run are read by ``kantri.spice.read_raw``. sp
 rather than spicelib's runner, because each run writes the corner files into its deck and sets one
 thread in its own folder.
 
-Run G3 is ``kantri tables`` on the set of ``make tables``: 28 device tables and the load tables of
-tt, ss and ff, 31 ngspice processes on 8 cores, in 8 min 38 s of wall time, while other simulation
-runs shared the machine. The CI run of the same set on a fresh clone took 8 min 9 s on 8 cores.
-The nfet_01v8 and pfet_01v8 processes, with 23 lengths each, are the longest. This is a benchmark figure, not a timed test. The
-earlier run G1 built the three first devices and a load table at tt only in 4 min 24 s.
+Run G3 is ``kantri tables`` with the noise runs and tt extras on every device: 28 device tables
+and the load tables of tt, ss and ff, 31 ngspice processes on 8 cores, in 8 min 38 s of wall time
+while other simulation runs shared the machine. The CI run of that set on a fresh clone took 8 min
+9 s on 8 cores. On 2 cores (``taskset -c 0,1``) that build had finished 26 of its 31 processes
+after 29 min, which left too little of the hour for the tests and the sign-off, so the set of
+``make tables`` was cut to 24 device tables and the three load tables, as above. One
+nfet_01v8 table took 151 s on one core, 88 s of it without its noise runs. These are benchmark
+figures, not timed tests. The earlier run G1 built the three first devices and a load table at tt
+only in 4 min 24 s.
 
 5 Proofs
 ========

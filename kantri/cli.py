@@ -50,12 +50,18 @@ def check_layout(arguments):
 def build_tables(arguments):
     names = arguments.device or list(tables.DEVICES)
     try:
-        corners = tables.full_corners() if arguments.full else tables.specification_corners(arguments.limits)
-        seconds = tables.build(names, corners, arguments.out, arguments.jobs, report=lambda line: print(line, flush=True))
+        if arguments.full:
+            corners, signal_only = tables.full_corners(), []
+        else:
+            # tt at the other temperatures serves the corner-order check of the signal devices only
+            corners = tables.specification_corners(arguments.limits, with_typical=False)
+            signal_only = [corner for corner in tables.specification_corners(arguments.limits) if corner not in corners]
+        count, seconds = tables.build(names, corners, arguments.out, arguments.jobs,
+                               report=lambda line: print(line, flush=True), signal_only=signal_only)
     except (tables.TableError, spice.SpiceError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 2
-    print(f"tables: {len(names) * len(corners) + len({process for process, _ in corners})} tables in {seconds:.0f} s on {arguments.jobs or os.cpu_count()} workers")
+    print(f"tables: {count} tables in {seconds:.0f} s on {arguments.jobs or os.cpu_count()} workers")
     return 0
 
 

@@ -64,13 +64,14 @@ class Device:
     name: str
     polarity: int
     lengths: tuple
+    signal: bool = True
 
 
 DEVICES = {
     "sky130_fd_pr__nfet_01v8_lvt": Device("sky130_fd_pr__nfet_01v8_lvt", 1, LENGTHS),
     "sky130_fd_pr__pfet_01v8_lvt": Device("sky130_fd_pr__pfet_01v8_lvt", -1, LENGTHS),
-    "sky130_fd_pr__nfet_01v8": Device("sky130_fd_pr__nfet_01v8", 1, SWITCH_LENGTHS),
-    "sky130_fd_pr__pfet_01v8": Device("sky130_fd_pr__pfet_01v8", -1, SWITCH_LENGTHS),
+    "sky130_fd_pr__nfet_01v8": Device("sky130_fd_pr__nfet_01v8", 1, SWITCH_LENGTHS, signal=False),
+    "sky130_fd_pr__pfet_01v8": Device("sky130_fd_pr__pfet_01v8", -1, SWITCH_LENGTHS, signal=False),
 }
 RESISTOR = "sky130_fd_pr__res_high_po_0p35"
 RESISTOR_WIDTH = 0.35
@@ -97,7 +98,7 @@ def specification_corners(limits=LIMITS, with_typical=True):
     """(process, temperature) of every corner of the specification, with tt at each temperature.
 
     tt is added at the specification's temperatures so that the corner
-    order can be compared at one temperature.
+    order of the signal devices can be compared at one temperature.
     """
     try:
         corners = tomllib.loads(Path(limits).read_text())["corner"]
@@ -153,9 +154,10 @@ def transistor_deck(device_, process, temp):
                              f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
                 senses.append(f"i(v{name})")
                 saves += [f"@{inner(device_, name)}[{quantity}]" for quantity in QUANTITIES]
-    lines.append("bsum out 0 v=" + senses[0])
-    lines += [f"+ +{sense}" for sense in senses[1:]]
-    lines.append("rsum out 0 1")
+    if device_.signal:
+        lines.append("bsum out 0 v=" + senses[0])
+        lines += [f"+ +{sense}" for sense in senses[1:]]
+        lines.append("rsum out 0 1")
 
     lines += [".control", "set filetype=binary"]
     lines += ["save " + " ".join(saves[start:start + 24]) for start in range(0, len(saves), 24)]
@@ -168,7 +170,7 @@ def transistor_deck(device_, process, temp):
     # The saves of the sweeps would also limit the noise plot, so they go first
     lines.append("delete all")
     low, high = NOISE_FREQUENCIES
-    for b_index, vsb in enumerate(NOISE_VSB):
+    for b_index, vsb in enumerate(NOISE_VSB if device_.signal else ()):
         lines.append(f"alter vb dc={-sign * vsb:g}")
         for g_index, vgs in enumerate(NOISE_VGS):
             lines.append(f"alter vg dc={sign * vgs:g}")
@@ -249,9 +251,10 @@ def parse_transistor(folder, device_):
     for quantity in ("id", "vth", "vdsat"):
         data[QUANTITIES.index(quantity)] = np.abs(data[QUANTITIES.index(quantity)])
 
-    shape = (len(NOISE), len(WIDTHS), len(device_.lengths), len(NOISE_VSB), len(VDS), len(NOISE_VGS))
+    kinds = NOISE if device_.signal else ()
+    shape = (len(kinds), len(WIDTHS), len(device_.lengths), len(NOISE_VSB), len(VDS), len(NOISE_VGS))
     noise = np.empty(shape)
-    for b_index in range(len(NOISE_VSB)):
+    for b_index in range(len(NOISE_VSB) if device_.signal else 0):
         for g_index in range(len(NOISE_VGS)):
             path = folder / f"noise{b_index}_{g_index}.raw"
             vectors = read_raw(path)
@@ -322,7 +325,7 @@ def build_transistor(name, process, temp, folder=FOLDER, runs=None):
     spice.execute(deck, timeout=3600)
     data, noise = parse_transistor(runs, device_)
     meta = {"format": FORMAT, "device": device_.name, "process": process, "temp": temp,
-            "quantities": list(QUANTITIES), "noise": list(NOISE)}
+            "quantities": list(QUANTITIES), "noise": list(NOISE) if device_.signal else []}
     arrays = {"w": np.array(WIDTHS), "l": np.array(device_.lengths), "vsb": np.array(VSB),
               "vds": np.array(VDS), "vgs": np.array(VGS), "data": data,
               "noise_vsb": np.array(NOISE_VSB), "noise_vgs": np.array(NOISE_VGS),
@@ -378,19 +381,22 @@ def build_resistor(process, folder=FOLDER, runs=None):
 # Build
 # ==================================================================
 
-def build(names, corners, folder=FOLDER, jobs=None, resistor=True, report=print):
-    """Build every device at every corner, one ngspice process each, in parallel."""
+def build(names, corners, folder=FOLDER, jobs=None, resistor=True, report=print, signal_only=()):
+    """Build every device at every corner, one ngspice process each, in parallel.
+
+    The corners of signal_only are built for the signal devices alone.
+    """
     chosen = [device(name) for name in names]
     spice.kit_root()
     if shutil.which("ngspice") is None:
         raise TableError("ngspice is not on PATH")
-    for process, temp in corners:
+    for process, temp in list(corners) + list(signal_only):
         if process not in PROCESSES or temp not in TEMPERATURES:
             raise TableError(f"corner {process} {temp:g} C is outside the table grid")
 
     tasks = {}
     for device_ in chosen:
-        for process, temp in corners:
+        for process, temp in list(corners) + [corner for corner in signal_only if device_.signal]:
             tasks[f"{device_.name} {process} {temp:g} C"] = partial(build_transistor, device_.name, process, temp, folder)
     if resistor:
         for process in sorted({process for process, _ in corners}, key=PROCESSES.index):
@@ -399,7 +405,7 @@ def build(names, corners, folder=FOLDER, jobs=None, resistor=True, report=print)
     _, failures = spice.parallel(tasks, jobs, "tables", report, (TableError,))
     if failures:
         raise TableError(f"{len(failures)} of {len(tasks)} tables failed; the first: {failures[0]}")
-    return time.monotonic() - started
+    return len(tasks), time.monotonic() - started
 
 
 # ==================================================================
@@ -499,6 +505,8 @@ class Table:
 
     def noise(self, quantity, w, l, vgs, vds, vsb=0.0):
         """Drain current noise density in A^2/Hz: thermal, or flicker at 1 or 3 MHz."""
+        if not self.noise_data:
+            raise TableError(f"{self}: no noise densities; they are tabulated for the signal devices only")
         if quantity not in self.noise_data:
             raise TableError(f"unknown noise quantity '{quantity}' (one of {', '.join(NOISE)})")
         return self.evaluate("noise:" + quantity, self.noise_data[quantity], self.noise_axes, w, l, vgs, vds, vsb)

@@ -133,16 +133,22 @@ def test_width_is_tabulated_not_scaled(tmp_path):
 @pytest.mark.parametrize("name", list(tables.DEVICES))
 @pytest.mark.parametrize("temp", [-40.0, 125.0])
 def test_corner_order_at_one_temperature(name, temp):
+    # tt is built at -40 C and 125 C for the signal devices only
     point = (4.0, 0.5, 0.55, 0.6, 0.0)
-    current = {process: built(name, process, temp).lookup("id", *point) for process in tables.PROCESSES}
-    assert current["ff"] > current["tt"] > current["ss"]
+    processes = tables.PROCESSES if tables.device(name).signal else ("ss", "ff")
+    current = {process: built(name, process, temp).lookup("id", *point) for process in processes}
+    assert current["ff"] > current.get("tt", current["ss"]) >= current["ss"]
+    assert current["ff"] > current["ss"]
 
 
-@pytest.mark.parametrize("process", tables.PROCESSES)
-@pytest.mark.parametrize("name", list(tables.DEVICES))
+SLOPES = [(name, process) for name in tables.DEVICES for process in tables.PROCESSES
+          if tables.device(name).signal or process != "tt"]
+
+
+@pytest.mark.parametrize("name, process", SLOPES)
 def test_temperature_slope_changes_sign_at_zero_coefficient(name, process):
-    # The NMOS devices cross near 0.8 V and 0.9 V; pfet_01v8_lvt keeps rising with
-    # temperature up to 1.2 V, so only its slope below the crossing is held
+    # The NMOS devices cross near 0.8 V and 0.9 V; the PMOS devices keep rising with
+    # temperature up to 1.2 V, so only their slope below the crossing is held
     cold, hot = built(name, process, -40.0), built(name, process, 125.0)
     vgs = np.array(tables.VGS[20:])
     rise = hot.lookup("id", 4.0, 1.0, vgs, 0.6) - cold.lookup("id", 4.0, 1.0, vgs, 0.6)
@@ -152,6 +158,12 @@ def test_temperature_slope_changes_sign_at_zero_coefficient(name, process):
         assert 0.7 < crossing < 1.0 and np.all(rise[vgs > crossing] < 0)
     else:
         assert np.all(rise > 0)
+
+
+def test_switch_devices_carry_no_noise():
+    table = built("sky130_fd_pr__nfet_01v8", "tt", 27.0)
+    with pytest.raises(tables.TableError, match="signal devices only"):
+        table.noise("thermal", 0.42, 0.5, 0.6, 0.6)
 
 
 def test_derived_quantities():
