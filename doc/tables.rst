@@ -146,7 +146,9 @@ and the load tables of tt, ss and ff, 31 ngspice processes on 8 cores, in 8 min 
 while other simulation runs shared the machine. The CI run of that set on a fresh clone took 8 min
 9 s on 8 cores. On 2 cores (``taskset -c 0,1``) that build had finished 26 of its 31 processes
 after 29 min, which left too little of the hour for the tests and the sign-off, so the set of
-``make tables`` was cut to 24 device tables and the three load tables, as above. One
+``make tables`` was cut to 24 device tables and the three load tables, as above. With that set the
+tables took 22 min and the whole CI 37 min 10 s on 2 cores, and 6 min 22 s and 17 min 9 s on 6
+cores (``taskset -c 2-7``), in the CI runs of the commit that made the cut. One
 nfet_01v8 table took 151 s on one core, 88 s of it without its noise runs. These are benchmark
 figures, not timed tests. The earlier run G1 built the three first devices and a load table at tt
 only in 4 min 24 s.
