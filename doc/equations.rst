@@ -257,7 +257,8 @@ five decades below the junction and is resolved only at ss_hot and ff_hot.
 5 Delay
 =======
 
-``kantri.delay`` integrates the path from the delay bench's start. Stages 1 to 3 are single-pole
+``kantri.delay`` integrates the path from the delay bench's start. The MiM capacitors take their cap
+corner, as in the loop and noise equations, from one table in ``kantri.stage``. Stages 1 to 3 are single-pole
 stages whose output saturates at I R (a tanh of the linear output), with the gains and time
 constants of the stage equations, each loaded by the next stage's gates through its coupling
 capacitor. The converter's output slews with its tail current, steered by the converter's gm. The
@@ -286,7 +287,7 @@ stepped about 0 V (tests ``tests/test_delay.py``), with a band of 30 %. The figu
      - 13.63 / 15.06
    * - ss_hot
      - 13.04 / 14.31
-     - 15.81 / 18.11
+     - 15.80 / 18.11
    * - ff_cold
      - 7.74 / 8.20
      - 9.06 / 10.56
@@ -400,13 +401,13 @@ figures are given below (run N1, ``benches/study/noise_proof.py``), in uV rms.
      - 54.6, 20.6, 8.0
      - 57.6, 12.4
    * - ff_cold
-     - 31.5 / 32.1
-     - 29.8, 9.7, 3.1
+     - 31.6 / 32.1
+     - 29.8, 9.8, 3.1
      - 29.8, 10.3
    * - ff_hot
      - 56.6 / 57.5
-     - 50.3, 23.3, 11.1
-     - 55.3, 11.6
+     - 50.3, 23.4, 11.2
+     - 55.4, 11.7
 
 Stage 1 dominates, and thermal noise dominates flicker in the band. The hot corners are noisiest
 because A1 is lowest there and thermal noise grows with temperature.
@@ -473,7 +474,7 @@ are given below (run D1, on the schematic, with no wiring).
 The falling edge is the slower one at every corner, as review finding F1 expects. Both are faster
 than the probe's 20.5 ns and 24.4 ns at ss_hot, because the probe carried 17 fF of wiring on each
 stage 1 output and this run carries none. The delay equation with 17 fF added there at ss_hot gives
-17.67 ns and 20.36 ns, 0.27 ns a fF on both edges, as the architecture's estimate has it (run E2). The trip
+17.67 ns and 20.35 ns, 0.27 ns a fF on both edges, as the architecture's estimate has it (run E2). The trip
 point of 0.52 mV at ff_hot is the systematic term of the converter's auto-zero level. In receive
 the converter's tail is starved while the output is high, so the path's receive current depends on
 the output state (10.6 uA to 14.5 uA).

@@ -19,10 +19,6 @@ GROUPS = ("cc", "cc3", "cc4", "converter_pair", "converter_tail", "mirror", "con
           "common_source_load", "park", "inverter1_n", "inverter1_p", "inverter2_n", "inverter2_p", "inverter3_n",
           "inverter3_p")
 
-# MiM of the kit's cap_mim_m3_1 square: 2 fF/um2 on (w + 0.15)^2
-MIM = 2e-15
-
-
 class DelayError(Exception):
     pass
 
@@ -38,10 +34,6 @@ class Delay:
     @property
     def slower(self):
         return max(self.rise, self.fall)
-
-
-def mim(group):
-    return group["units"] * MIM * (group["w"] + 0.15) ** 2
 
 
 class Device:
@@ -225,7 +217,7 @@ def path_points(where, sizes_path=stage.SIZES, folder=tables.FOLDER, extra=(0.0,
     converter_gm = converter["units"] * pfet.lookup("gm", *bias)
     points, coupling = [], []
     for (cell, prefix, capacitor), wiring in zip(later, reversed(extra)):
-        series = mim(capacitor)
+        series = stage.mim(capacitor, where.passive)
         loaded = stage.stage(where, load_capacitance=series * gate / (series + gate) + wiring, cell=cell,
                              prefix=prefix, sizes_path=sizes_path, folder=folder,
                              tail_length=tail_length if cell == "ec_preamp" else None)
@@ -241,10 +233,4 @@ def solve_diode(device, current):
     low, high = device.vgs[1], device.vgs[-1]
     if device(high, high) < current:
         raise DelayError(f"the diode carries less than {current * 1e9:.1f} nA at {high:g} V")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if device(middle, middle) > current:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+    return stage.root(lambda vgs: device(vgs, vgs) - current, low, high)

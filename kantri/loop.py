@@ -16,13 +16,6 @@ IBIAS = 1e-6
 # Tail units of the block on vbp, both paths
 BLOCK_TAILS = 24
 
-# MiM of the kit by cap corner: F/um2 and the um added to each side's
-# drawn length (sw_cap_mim_ca and sw_cap_mim_dw of parameters_cap_*.spice).
-# The tables hold no MiM, so the kit's figures are written here.
-MIM = {"nom":  (2.00e-15, 0.150),
-       "high": (2.23e-15, 0.245),
-       "low":  (1.78e-15, 0.055)}
-
 # The cards split channel charge 40/60 to drain and source (xpart 0). The
 # drain's share of cgs is a current against gm, a right-half-plane zero at
 # gm / (0.4 cgs) in every stage, and it makes a diode's node lighter than cgg.
@@ -56,13 +49,7 @@ def bisect(excess, low, high, what):
     """Root of a function that rises from low to high."""
     if excess(low) > 0 or excess(high) < 0:
         raise EquationError(f"no {what} between {low:.3f} V and {high:.3f} V")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if excess(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+    return stage.root(excess, low, high)
 
 
 def device_point(table, group, vgs, vds, vsb=0.0):
@@ -86,14 +73,6 @@ def strip_group(groups, name, resistor, temp):
         raise EquationError(f"{CELL}.{name} is {group['model']}; only {tables.RESISTOR} has a table")
     units = group["units"]
     return units * resistor.resistance(group["l"], temp), units * resistor.capacitance(group["l"], temp)
-
-
-def mim(group, passive):
-    """Farads of the decap at a cap corner."""
-    if "cap_mim" not in group["model"]:
-        raise EquationError(f"{CELL}.decap is {group['model']}, not a MiM capacitor")
-    area, growth = MIM[passive]
-    return group["units"] * area * (group["w"] + growth) * (group["l"] + growth)
 
 
 def parts(where, sizes_path=stage.SIZES, folder=tables.FOLDER):
@@ -176,7 +155,7 @@ def parts(where, sizes_path=stage.SIZES, folder=tables.FOLDER):
     # The replica's own gate stays on vbp here; the bench moves it to the break
     c_vbp = ((BLOCK_TAILS + 1) * tail_unit["gate"] + down["capbd"] + down["overlap"] + up["capbd"] + up["overlap"]
              + c_zero / 2)
-    c_decap = mim(groups["decap"], where.passive) + c_zero / 2
+    c_decap = stage.mim(groups["decap"], where.passive) + c_zero / 2
 
     return {
         # Replica

@@ -56,7 +56,7 @@ def path(where, sizes_path=stage.SIZES, folder=tables.FOLDER, band=BAND):
     groups = sizes.load(sizes_path, "ec_path")
     pairs = [preamp["pair"], groups["stage2_pair"], groups["stage3_pair"]]
 
-    cin = delay.mim(preamp["cin"])
+    cin = stage.mim(preamp["cin"], where.passive)
     gate = pairs[0]["units"] * table.lookup("cgg", pairs[0]["w"], pairs[0]["l"], found.points[0].source
                                             - found.points[0].gate, found.points[0].source - found.points[0].node,
                                             where.vdd - found.points[0].source)

@@ -70,7 +70,7 @@ def deck(name, geometry, pairs, seed):
         raise PelgromError(f"no current levels for {device.name} (one of {', '.join(DENSITY)})")
     w, l = geometry
     sign = device.polarity
-    area, perimeter = w * 0.29, 2 * (w + 0.29)
+    area, perimeter = w * tables.DIFFUSION, 2 * (w + tables.DIFFUSION)
     lines = [f"* kantri pelgrom {device.name} W {w:g} L {l:g}", spice.models("tt", mismatch=True).rstrip(),
              ".temp 27", f".option seed={int(seed)}", "iref 0 r dc 1u", "vsense r 0 0"]
     for index in range(2 * pairs):

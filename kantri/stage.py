@@ -22,6 +22,13 @@ REFERENCE = 7 / 24
 HEADROOM_EXTRA = 0.05
 
 
+# MiM of the kit by cap corner: F/um2 and the um added to each side's
+# drawn length (sw_cap_mim_ca and sw_cap_mim_dw of parameters_cap_*.spice)
+MIM = {"nom":  (2.00e-15, 0.150),
+       "high": (2.23e-15, 0.245),
+       "low":  (1.78e-15, 0.055)}
+
+
 class EquationError(Exception):
     pass
 
@@ -50,6 +57,16 @@ def corner(name, limits=tables.LIMITS):
         if entry.name == name:
             return entry
     raise EquationError(f"unknown corner '{name}' (one of {', '.join(entry.name for entry in corners(limits))})")
+
+
+def mim(group, passive):
+    """Farads of a group of MiM squares at a cap corner."""
+    if "cap_mim" not in group["model"]:
+        raise EquationError(f"{group['model']} is not a MiM capacitor")
+    if passive not in MIM:
+        raise EquationError(f"unknown cap corner '{passive}' (one of {', '.join(MIM)})")
+    area, growth = MIM[passive]
+    return group["units"] * area * (group["w"] + growth) * (group["l"] + growth)
 
 
 def thermal_voltage(temp):

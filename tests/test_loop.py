@@ -127,7 +127,7 @@ def test_sizes_without_the_zero_strips(tmp_path):
 
 def test_decap_follows_the_cap_corner():
     group = sizes.load(SIZES, "ec_bias")["decap"]
-    low, nominal, high = (loop.mim(group, passive) for passive in ("low", "nom", "high"))
+    low, nominal, high = (stage.mim(group, passive) for passive in ("low", "nom", "high"))
     assert low < nominal < high
     assert nominal == pytest.approx(0.81e-12, rel=0.01)
     assert math.isclose(nominal, 2e-15 * 20.15 ** 2)
