@@ -28,11 +28,10 @@ and a 2.77 pF MiM Cin. The replica-loop bias ``ec_bias`` holds the tail units at
 specification corners on the extracted netlists, and the project's own rows hold its figures. Each
 row of the specification still stands in the sign-off's pending list.
 
-The gm/ID tables, the mismatch coefficients and the stage, switch, delay, sampling and noise
-equations of the sizing engine are built and proved (section 6). Where a cover does not exist yet,
-the status names the part of the work that brings it. The parts are:
+The gm/ID tables, the mismatch coefficients and the stage, switch, delay, sampling, noise and
+offset equations of the sizing engine are built and proved (section 6). Where a cover does not
+exist yet, the status names the part of the work that brings it. The parts are:
 
-- the offset equation of the path
 - the optimiser
 - block benches and faults, a later part that is not yet an issue
 
@@ -325,8 +324,10 @@ The findings, their fixes and the state of their cover are given in the table be
      - high
      - The headroom constraint includes the 50 mV rise; stage 3 is re-sized.
      - Headroom constraint tests; stage operating point at ss_cold with the common mode raised.
-     - Stage 1 part built (row ``stage1_tail_margin_cm``, 15 mV at ss_cold, run S2). Stage 3 comes
-       with the path.
+     - Stage 1 part built (row ``stage1_tail_margin_cm``, 15 mV at ss_cold, run S2). The stage
+       equation gives every stage's margins with the gates raised after auto-zero (within 5 mV of
+       the operating point at ss_cold, run E1); the constraint comes with the optimiser and the
+       stage 3 bench with the path.
    * - T3
      - The outputs turn valid on the edge that steps the DAC, so every transmit gives a false mark
        until the step has passed through the path.
@@ -340,14 +341,16 @@ The findings, their fixes and the state of their cover are given in the table be
      - medium
      - Only the last auto-zeroed stage leaves Vos / (1 + A); a staggered release.
      - Offset proof with mismatch on in one group at a time.
-     - Offset equation.
+     - Built. The offset equation charges stages 1 and 2 nothing, and the one-group runs leave
+       0.0044 mV and 0.0072 mV of sigma at ff_hot against 0.169 mV for the whole path (run O1).
    * - T5
      - The capacitor-cut fault left Cc3 at full size, which a 20-sample run catches only at times.
      - medium
      - The patch cuts every auto-zero capacitor.
      - The capacitor-cut fault entry.
      - The patch cuts Cin, the only storage capacitor drawn so far; its pending row says that Cc,
-       Cc3 and Cc4 join it with the path.
+       Cc3 and Cc4 join it with the path. The offset equation predicts the cut of all four at
+       1.64 mV at ff_hot, below the 2 mV limit, not the 4 mV of this finding (finding Q10).
    * - F1
      - The delay row was held on the rising edge only; the falling edge had 0.58 ns of margin.
      - high
@@ -481,12 +484,12 @@ below. The first column names each one here.
      - Row ``stage1_node``; test ``test_tail_is_four_replica_units``.
      - Built: the stage 1 tail is four replica units within 0.1 % at tt (run T2).
 
-6 Findings of the table and mismatch proofs
-===========================================
+6 Findings of the engine's proofs
+=================================
 
-Building and proving the gm/ID tables, the mismatch fit and the stage equations found the cases
-below (runs G1 to G4 of the tables datasheet, run M1 of the mismatch datasheet, run E1 of the
-equations report).
+Building and proving the gm/ID tables, the mismatch fit and the equations found the cases below
+(runs G1 to G4 of the tables datasheet, run M1 of the mismatch datasheet, runs E1, E2, D1 and O1 of
+the equations report).
 
 .. list-table::
    :header-rows: 1
@@ -563,3 +566,43 @@ equations report).
      - Open for the sizing engine: a wider or longer switch, or a T-switch as for the later stages.
      - ``kantri.sampling`` refuses an injection estimate for a switch that is not on.
      - Open. The W8 path's auto-zero still leaves a trip point of 0.18 mV at ss_cold (run D1).
+   * - Q8
+     - The converter's output moves by 8.0 V/V on its diode-side gate and 8.5 V/V on its
+       output-side gate at ff_hot, because the two pair devices work at different drain voltages.
+       An offset rule with one gain, 1/(1 + A), referred the stage 3 level and the bias to the
+       input 1.5 times too weakly, and its sigma read 0.58 to 0.65 of the Monte Carlo.
+     - medium
+     - Separate gate slopes from a small-signal model of the converter, and the stage 3 level taken
+       as a difference of the whole trip, since it also moves the converter's common source.
+     - Offset proof (run O1); tests ``test_systematic_against_nominal_trip``.
+     - Built. Sigma within 17 % of the Monte Carlo at tt, ss_cold and ff_hot (run O1).
+   * - Q9
+     - The mismatch inside ec_bias moves every unit current together (3.2 % sigma at ff_hot), so
+       every stage level moves, and the converter's rest level follows stage 3 while its switching
+       level does not. The term is 0.087 mV sigma at ff_hot, the third largest, and is not in the
+       architecture's offset budget (section 3.4).
+     - medium
+     - The offset equation carries a bias term: the loop amplifier's offset over the tap, the
+       divider's and replica's strips, and the replica tail through vbp.
+     - The one-group run with ec_bias's mismatch alone (0.069 mV predicted, 0.087 mV run, run O1).
+     - Built. A larger replica tail and amplifier pair would shrink it; a sizing variable for the
+       optimiser.
+   * - Q10
+     - Every auto-zero capacitor cut to a tenth gives 1.64 mV at ff_hot and the stage 1 tail
+       doubled 1.71 mV there (equation; 1.85 mV and 1.72 mV in 120-sample runs), both below the
+       2 mV offset limit. The tail fault passes the limit only at ss_hot from a disturbed start
+       (2.04 mV, of which 1.26 mV is settling), so an undisturbed 20-sample offset run would catch
+       neither fault.
+     - high
+     - None yet. The fault entries come with the path's benches; the offset bench must start
+       disturbed, and the capacitor fault also stands on the threshold rows.
+     - Fault predictions and their Monte Carlo runs in the equations report, section 9 (run O1).
+     - Open. Stated in the pending rows of the two faults.
+   * - Q11
+     - ngspice prints a vector with six significant digits, so ``setseed $&draw`` with a seed past a
+       million gives neighbouring samples the same seed and the same draws; 20 samples came out
+       identical.
+     - medium
+     - Seeds of the trip Monte Carlo stay at or below 999999, and the deck writer refuses others.
+     - Tests ``test_deck_refusals`` and ``test_each_sample_draws_under_its_own_seed``.
+     - Built.

@@ -1,13 +1,14 @@
-=================================================
-kantri equations: stage, switch, delay and noise
-=================================================
+==========================================================
+kantri equations: stage, switch, delay, noise and offset
+==========================================================
 
 1 Description
 =============
 
 The equations of ``kantri.stage``, ``kantri.loop``, ``kantri.switch``, ``kantri.delay``,
-``kantri.sampling`` and ``kantri.noise`` predict the bias, the small-signal figures, the switch
-currents, the delay, the sampled noise and charge and the input noise of the echo comparator's path
+``kantri.sampling``, ``kantri.noise`` and ``kantri.offset`` predict the bias, the small-signal
+figures, the switch currents, the delay, the sampled noise and charge, the input noise and the input
+offset of the echo comparator's path
 from the gm/ID tables, the load table, the kit's model card and the sizes file, with no simulator.
 Each is a plain function of a corner of the specification (process, temperature, supply and res
 corner) and returns SI units. They take each cell's groups from ``sizes.toml``: stage 1
@@ -51,7 +52,7 @@ aF in saturation (tables datasheet, section 5). A load strip is an RC line groun
 and one third of its capacitance is counted at the output.
 
 2 Stage and replica
-==================
+===================
 
 Each equation is compared with an independent ngspice run of the schematic netlists of
 ``ec_preamp`` and ``ec_bias`` (tests ``tests/test_stage.py``). One deck a corner holds the bias and
@@ -479,8 +480,323 @@ point of 0.52 mV at ff_hot is the systematic term of the converter's auto-zero l
 the converter's tail is starved while the output is high, so the path's receive current depends on
 the output state (10.6 uA to 14.5 uA).
 
-9 Inputs and limits
-===================
+9 Input offset
+==============
+
+``kantri.offset`` gives the input offset of one path after the staggered auto-zero of the
+architecture (*kantri architecture*, sections 3.3 and 3.4): stage 1 releases first, then stage 2,
+stage 3 with the park switch, and the converter, each one t1 after the one before. Every term is
+referred to the path's input through the gain G ahead of the converter's gates, the product of the
+Cin divider (Cin against stage 1's gate), the three stage gains and the Cc, Cc3 and Cc4 dividers
+against the next gates (section 2). The terms are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - term
+     - form
+   * - converter
+     - a small-signal model of the pair, mirror and tail about balance gives the output's slope on
+       each gate (An on the output-side gate, Ap on the diode-side gate) and per ampere into the
+       common source, the diode and the output. The two gate slopes differ (8.0 V/V and 8.5 V/V at
+       the rest level at ff_hot), because the diode-side pair device works at a lower drain voltage
+   * - rest level
+     - in unity-feedback auto-zero the output-side gate follows the output, so the converter rests at
+       (diode + An x stage 3 level) / (1 + An)
+   * - systematic trip
+     - the gate difference that takes the output from the rest level to the common-source stage's
+       switching level (the gate voltage at which it carries its load unit with its drain at
+       vdd/2), integrated by Simpson's rule over the mean slope (Ap + An) / 2, over G
+   * - stages 1 and 2
+     - none: each is stored by the next stage's auto-zero (review finding T4)
+   * - stage 3
+     - one output level of the auto-zeroed stage moves by R / (2 (R + 1/gm)) of each pair threshold,
+       R/2 of its tail's current error and its own load's error; the trip moves with that level
+       (taken as a difference of the whole trip, since the level also moves the converter's common
+       source and so its slopes), over G
+   * - converter, PMOS side
+     - each pair threshold acts as its gate moved, the tail's as current into the common source, the
+       common-source load's as a shift of the switching level, over G
+   * - converter, NMOS side
+     - each mirror threshold acts as current into its drain node, the common-source device's as a
+       shift of the switching level, over G
+   * - bias
+     - every unit current moves together with the mismatch inside ec_bias (the loop amplifier's
+       offset over the 0.35 V tap, the divider's and replica's strips, the replica tail through
+       vbp: 3.2 % sigma at ff_hot); the stage 3 level, the converter's current and the switching
+       level move with it, over G
+   * - kT/C of the releases
+     - sqrt(2 kT / C) on each stage's gates, less what the later stages absorb (below), over the
+       gain ahead of the stage
+   * - settling
+     - a residue x = D exp(-T / tau1) on stage 1's gates (referred to the input) when it
+       releases, D the input's disturbance at the start of an auto-zero of length T, makes its
+       output jump by (1 + A1) x;
+       each later stage absorbs the step ahead but for exp(-t1 / tau), and what the converter has
+       not absorbed stays: (1 + A1) / A1 x exp(-t1 (1/tau2 + 1/tau3 + 1/tauc)) at the input
+   * - time constants
+     - tau = C (Ron + Ro) / (1 + A) for a gate-drain auto-zero, Ro = A / gm, and from stage 2 on
+       plus Cc Ro of the released stage ahead, through which the coupling capacitor charges
+   * - design figure
+     - \|systematic\| + 3 sqrt(sigma^2 + kT/C^2) + settling, with t1 at its 20 ns minimum, T at the
+       1 us minimum and D = 0.56 V (a rail-to-rail TGC overload, section 3.7)
+
+Each device's threshold sigma is the offset coefficient of the mismatch fit, read at the device's
+current density between the fit's three densities, over sqrt(2 W L). The poly strips take the kit's
+body and head coefficients from its global card. Charge injection is not in the offset, because the
+kit's Monte Carlo varies only the threshold; its step is predicted by ``kantri.sampling``
+(section 6).
+
+The proof is ``benches/study/offset_proof.py`` (run O1). ``kantri.montecarlo`` writes the path
+netlist with ``ec_bias``, takes the operating point with every switch closed, releases the stages
+at 100 ns, 150 ns, 200 ns and 250 ns (t1 = 50 ns), then ramps the input from -4 mV to +4 mV and
+back at 8 mV/us. The trip is the mean of the two crossings, so the path's lag cancels.
+Each sample draws its mismatch under its own seed (``setseed`` before ``reset``), 20 samples to an
+ngspice process. A group's mismatch is switched off by ``mult=1e12``: the kit divides every draw
+by its square root, while ``m`` keeps the current. Run O1 took 441 s on 8 cores with 120 samples at each
+Monte Carlo corner and each fault run, and 40 in each one-group run; the offset predictions of the
+five corners and two faults took 124 s of it.
+
+The systematic term against the trip of the path without mismatch, and the sigma against the Monte
+Carlo, are given below (run O1, in mV, band 35 %).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 13 13 13 13 13 13
+
+   * - corner
+     - systematic
+     - trip, no mismatch
+     - sigma
+     - Monte Carlo sigma
+     - Monte Carlo mean
+     - design figure
+   * - tt
+     - 0.240
+     - 0.238
+     - 0.0411
+     - 0.0477 (0.86)
+     - 0.241
+     - 0.392
+   * - ss_cold
+     - 0.181
+     - 0.182
+     - 0.0226
+     - 0.0273 (0.83)
+     - 0.185
+     - 0.301
+   * - ss_hot
+     - 0.260
+     - 0.249
+     - 0.0531
+     - not run
+     - not run
+     - 0.578
+   * - ff_cold
+     - 0.200
+     - 0.196
+     - 0.0317
+     - not run
+     - not run
+     - 0.309
+   * - ff_hot
+     - 0.509
+     - 0.528
+     - 0.1657
+     - 0.1692 (0.98)
+     - 0.541
+     - 1.019
+
+The systematic term is within 4 % of the trip at every corner and the sigma within 17 % of the
+Monte Carlo, and both move with the corner as the runs do. The worst corner is ff_hot, where the
+gain ahead of the converter is lowest (G = 21.1 against 84.9 at ss_cold). Its design figure,
+1.02 mV, is inside the architecture's 1.4 mV target; the Monte Carlo's \|mean\| + 3 sigma there is
+1.05 mV. The ss_hot figure carries 0.12 mV of settling from the 0.56 V disturbance, where tau1 is
+longest.
+
+The one-group runs at ff_hot are given below (40 samples each, in mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19
+
+   * - group left on
+     - predicted sigma
+     - Monte Carlo sigma
+     - ratio
+   * - stage 1
+     - 0
+     - 0.0044
+     -
+   * - stage 2
+     - 0
+     - 0.0072
+     -
+   * - stage 3
+     - 0.0647
+     - 0.0625
+     - 1.04
+   * - converter, PMOS side
+     - 0.0786
+     - 0.0874
+     - 0.90
+   * - converter, NMOS side
+     - 0.1113
+     - 0.0888
+     - 1.25
+   * - output (park and inverters)
+     - 0
+     - 0.0100
+     -
+   * - bias (ec_bias)
+     - 0.0685
+     - 0.0866
+     - 0.79
+
+Stages 1 and 2 leave under 0.01 mV, as review finding T4 says. The inverters' thresholds, divided by
+the common-source gain, leave 0.010 mV, which the equation does not carry: the kit's
+standard-threshold devices of the inverters have no coefficient in the mismatch fit. The bias term
+is the third largest and was not in the architecture's budget (finding Q9).
+
+The charge that each stage's switches leave on its gates as they open (``kantri.sampling``,
+section 6, with each gate's storage and gate capacitance) is given below (run O1, in mV). It is the
+same on both gates of a stage, so the pair rejects it; only its mismatch would reach the trip, and
+the kit's Monte Carlo does not draw that. Each stage's step is absorbed by the next stage's
+auto-zero but for exp(-t1 / tau) of it, as the release kT/C is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16
+
+   * - corner
+     - stage 1, on Cin
+     - stage 2, on Cc
+     - stage 3, on Cc3
+     - converter, on Cc4
+   * - tt
+     - -0.120
+     - -1.099
+     - -1.649
+     - -0.747
+   * - ss_cold
+     - -0.086
+     - -0.803
+     - -1.201
+     - -0.575
+   * - ss_hot
+     - -0.119
+     - -1.089
+     - -1.629
+     - -0.649
+   * - ff_cold
+     - -0.129
+     - -1.190
+     - -1.789
+     - -0.865
+   * - ff_hot
+     - -0.168
+     - -1.541
+     - -2.319
+     - -0.978
+
+The settling proof runs the path without mismatch from a disturbed start: the input sits 0.3 V off
+while the operating point is taken, so Cin stores it, and steps back as auto-zero begins (review
+finding R6). The trip's move against an undisturbed start is given below (run O1, t1 = 50 ns, in
+mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14
+
+   * - corner
+     - auto-zero
+     - predicted
+     - run
+     - ratio
+   * - tt
+     - 0.25 us
+     - 1.18
+     - 2.05
+     - 0.58
+   * - tt
+     - 0.40 us
+     - 0.201
+     - 0.309
+     - 0.65
+   * - ss_cold
+     - 0.25 us
+     - 3.27
+     - 5.38
+     - 0.61
+   * - ss_cold
+     - 0.40 us
+     - 0.779
+     - 0.819
+     - 0.95
+   * - ff_hot
+     - 0.25 us
+     - 0.416
+     - 0.769
+     - 0.54
+   * - ff_hot
+     - 0.40 us
+     - 0.058
+     - 0.105
+     - 0.55
+
+At the specification's 1 us the runs move by under 0.002 mV at all three corners, and the equation
+gives under 0.003 mV. The predicted fall from 0.25 us to 0.40 us matches the runs' (a tau1 of 80 ns
+at tt against 85 ns predicted), but the level is 0.54 to 0.95 of the runs: the equation leaves out
+the slewing of a saturated stage 1 at the start, so it is not conservative by up to a factor of 1.9.
+The test ``test_settling_against_disturbed_start`` holds it within a factor of 2 at tt, 0.4 us.
+
+The two offset faults are predicted below (the greatest figure over the five corners, in mV). The
+fault entries that run them come with the path's benches; the Monte Carlo beside each runs the same
+change on copies of the sizes file and the stage 1 netlist, at the corner named, and is compared
+with the mismatch part of the prediction (\|systematic\| + 3 sigma, no kT/C or settling, which
+no transient draws).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 14 14 19 19
+
+   * - case
+     - worst corner
+     - design figure
+     - at ff_hot
+     - \|mean\| + 3 sigma at ff_hot, predicted / run
+     - \|mean\| + 3 sigma at ss_hot, predicted / run
+   * - path at W8
+     - ff_hot
+     - 1.02
+     - 1.02
+     - 1.01 / 1.05
+     - not run
+   * - Cin, Cc, Cc3 and Cc4 cut to a tenth
+     - ff_hot
+     - 1.64
+     - 1.64
+     - 1.63 / 1.85
+     - not run
+   * - stage 1 tail length doubled
+     - ss_hot
+     - 2.04
+     - 1.71
+     - 1.67 / 1.72
+     - 0.73 / 0.74
+
+The runs agree with the mismatch part within 12 %: the capacitor cut's mean is 0.89 mV against
+0.82 mV and its sigma 0.32 mV against 0.27 mV, and the doubled tail's 0.87 mV and 0.28 mV against
+0.84 mV and 0.28 mV at ff_hot (120 samples each, run O1). Neither fault passes the 2 mV limit on
+mismatch alone. The doubled tail passes it only at ss_hot from the 0.56 V disturbed start, where
+its stage 1 tau1 grows to 176 ns and the settling term reaches 1.26 mV; cutting every capacitor to
+a tenth shortens every tau, so its settling falls away. Section 3.4 of the architecture and review
+finding T5 expected about 4 mV for the capacitor cut; the dividers lose less than that estimate
+assumed (G falls from 21.1 to 13.1 at ff_hot), which is finding Q10 of the design review.
+
+10 Inputs and limits
+====================
 
 Each function refuses what it cannot answer. A current that no source voltage inside the table's
 grid can carry, a tail current that is not positive, an unknown corner, a garbled limits or sizes
@@ -492,10 +808,19 @@ same corner whatever order they come in.
 sizes groups, a garbled sizes file or model card, a switch voltage outside the range its laws hold,
 and a path whose output never crosses vdd/2 within 200 ns each raise an error.
 
-10 Not built yet
+``kantri.offset`` refuses a missing mismatch fit or a device that it has no coefficient for, a
+current density that is not positive, a kit card without the resistor mismatch parameters, a
+capacitor scale, release delay or auto-zero time that is not positive, and a negative disturbance.
+``kantri.montecarlo`` refuses a log with a sample missing, extra, unparsed or not finite, a trip at
+the edge of the ramp, seeds that ngspice would print inexactly (it prints six digits, so a seed past
+999999 would repeat), a missing bias netlist and fewer than two samples for a sigma; a failed
+``meas`` fails the run.
+
+11 Not built yet
 ================
 
-The input offset of the path after the staggered auto-zero, its Monte Carlo proof, and the offsets of
-the two offset faults (every auto-zero capacitor cut to a tenth, the stage 1 tail length doubled)
-are not written yet, and stand in ``signoff/pending``. The doubled tail's stage 1 part (A1 at 0.58
-of its value) is in section 2, and its delay in section 5.
+The offset equation has no term for the inverters' threshold mismatch (0.010 mV at ff_hot, run O1)
+and none for charge injection mismatch, which the kit's Monte Carlo cannot show. The Monte Carlo
+runs only at tt, ss_cold and ff_hot; ss_hot and ff_cold have the no-mismatch trip only. The offset
+bench of the block, with the DAC, the T-switches and a disturbed start, comes with the path's
+benches.

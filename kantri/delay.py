@@ -190,10 +190,15 @@ class Points:
     unit: float
 
 
-def path_points(where, sizes_path=stage.SIZES, folder=tables.FOLDER, extra=(0.0, 0.0, 0.0), tail_length=None):
+def path_points(where, sizes_path=stage.SIZES, folder=tables.FOLDER, extra=(0.0, 0.0, 0.0), tail_length=None,
+                capacitor_scale=1.0):
     """Stages 1 to 3 of the path, each loaded by the next one's gates through its coupling capacitor,
     and the converter at balance, where the mirror diode sets the common-source stage's switching level.
+
+    capacitor_scale multiplies Cc, Cc3 and Cc4 (the capacitor-cut fault).
     """
+    if not capacitor_scale > 0:
+        raise DelayError(f"capacitor scale {capacitor_scale:g} is not positive")
     groups = sizes.load(sizes_path, "ec_path")
     missing = [name for name in GROUPS if name not in groups]
     if missing:
@@ -217,7 +222,7 @@ def path_points(where, sizes_path=stage.SIZES, folder=tables.FOLDER, extra=(0.0,
     converter_gm = converter["units"] * pfet.lookup("gm", *bias)
     points, coupling = [], []
     for (cell, prefix, capacitor), wiring in zip(later, reversed(extra)):
-        series = stage.mim(capacitor, where.passive)
+        series = capacitor_scale * stage.mim(capacitor, where.passive)
         loaded = stage.stage(where, load_capacitance=series * gate / (series + gate) + wiring, cell=cell,
                              prefix=prefix, sizes_path=sizes_path, folder=folder,
                              tail_length=tail_length if cell == "ec_preamp" else None)

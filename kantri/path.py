@@ -15,6 +15,23 @@ NAME = "ec_path_w8"
 PORTS = ("vdd", "vss", "inp", "inn", "az1", "az2", "az3", "azc", "vbp", "out")
 PREAMP_PORTS = ("vdd", "vss", "inp", "inn", "az", "vbp", "gp", "gn", "outp", "outn")
 
+# Mismatch groups of the offset budget, each with the sizes groups it
+# holds. Stage 1 is the whole ec_preamp cell and bias the whole ec_bias.
+MISMATCH = {
+    "stage1":         ("ec_preamp",),
+    "stage2":         ("cc", "stage2_pair", "stage2_tail", "stage2_load", "stage2_switch"),
+    "stage3":         ("cc3", "stage3_pair", "stage3_tail", "stage3_load", "stage3_switch"),
+    "converter_pmos": ("cc4", "converter_pair", "converter_tail", "converter_switch", "common_source_load"),
+    "converter_nmos": ("mirror", "common_source"),
+    "output":         ("park", "inverter1_n", "inverter1_p", "inverter2_n", "inverter2_p", "inverter3_n",
+                       "inverter3_p"),
+    "bias":           ("ec_bias",),
+}
+
+# A group's mismatch is switched off by a very large mult: the kit divides
+# every mismatch draw by its square root, while m keeps the current.
+QUENCH = "1e12"
+
 # Drain and source diffusion of one finger, as the kit's xschem symbols write them
 DIFFUSION = ("ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' "
              "pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' "
@@ -35,12 +52,22 @@ def preamp_ports(path):
     return tuple(header[1].split())
 
 
+def quenched(text):
+    """A cell's netlist text with the mismatch of every device switched off."""
+    text = re.sub(r"\bmult=[0-9.eE+-]+", f"mult={QUENCH}", text)
+    return re.sub(r"^(X\S+ .*sky130_fd_pr__cap_mim_m3_1 .*)$", rf"\1 mult={QUENCH}", text, flags=re.M)
+
+
 class Writer:
-    def __init__(self, groups, sizes_path):
+    def __init__(self, groups, sizes_path, quench=()):
         self.groups = groups
         self.sizes_path = sizes_path
         self.lines = []
         self.placed = Counter()
+        self.quench = {name for label in quench for name in MISMATCH[label]}
+
+    def mult(self, group, units):
+        return QUENCH if group in self.quench else units
 
     def group(self, name, kind):
         if name not in self.groups:
@@ -63,13 +90,14 @@ class Writer:
         size = self.group(group, kind)
         units = size["units"]
         self.lines.append(f"X{name} {drain} {gate} {source} {body} {size['model']} L={size['l']:g} "
-                          f"W={size['w']:g} nf=1 {DIFFUSION} mult={units} m={units}")
+                          f"W={size['w']:g} nf=1 {DIFFUSION} mult={self.mult(group, units)} m={units}")
 
     def capacitor(self, name, group, top, bottom):
         size = self.group(group, "cap_mim")
         units = size["units"]
+        mult = f" mult={QUENCH}" if group in self.quench else ""
         self.lines.append(f"X{name} {top} {bottom} {size['model']} W={size['w']:g} L={size['l']:g} "
-                          f"MF={units} m={units}")
+                          f"MF={units} m={units}{mult}")
 
     def resistor(self, name, group, top, bottom):
         size = self.group(group, "res_")
@@ -77,7 +105,7 @@ class Writer:
         nodes = [top] + [f"{name.lower()}_{index}" for index in range(1, strips)] + [bottom]
         for index in range(strips):
             self.lines.append(f"X{name}_{index} {nodes[index]} {nodes[index + 1]} vss {size['model']} "
-                              f"L={size['l']:g} mult=1 m=1")
+                              f"L={size['l']:g} mult={self.mult(group, 1)} m=1")
 
     def stage(self, number, inp, inn, az, outp, outn):
         """A PMOS pair on poly loads, auto-zeroed by gate-drain switches, as ec_preamp."""
@@ -92,8 +120,15 @@ class Writer:
         self.mos(f"S{number}B", f"{prefix}_switch", inn, az, outp, "vss")
 
 
-def netlist(sizes_path=SIZES, preamp=PREAMP):
-    """SPICE text of subcircuit ec_path_w8, with the include of the stage 1 netlist ahead of it."""
+def netlist(sizes_path=SIZES, preamp=PREAMP, quench=()):
+    """SPICE text of subcircuit ec_path_w8, with the include of the stage 1 netlist ahead of it.
+
+    quench names the mismatch groups whose mismatch is switched off; a
+    quenched stage 1 is written out in full instead of included.
+    """
+    unknown = [label for label in quench if label not in MISMATCH]
+    if unknown:
+        raise PathError(f"unknown mismatch group '{unknown[0]}' (one of {', '.join(MISMATCH)})")
     try:
         groups = sizes.load(sizes_path, CELL)
     except sizes.SizesError as error:
@@ -101,7 +136,7 @@ def netlist(sizes_path=SIZES, preamp=PREAMP):
     found = preamp_ports(preamp)
     if found != PREAMP_PORTS:
         raise PathError(f"{preamp}: ec_preamp has ports {' '.join(found)}, not {' '.join(PREAMP_PORTS)}")
-    writer = Writer(groups, sizes_path)
+    writer = Writer(groups, sizes_path, quench)
     lines = writer.lines
 
     # Stage 1 and Cc
@@ -146,8 +181,9 @@ def netlist(sizes_path=SIZES, preamp=PREAMP):
 
     writer.check()
     body = "\n".join(fold(line) for line in lines)
-    return (f'.include "{Path(preamp).resolve()}"\n'
-            f".subckt {NAME} {' '.join(PORTS)}\n{body}\n.ends {NAME}\n")
+    stage1 = (quenched(Path(preamp).read_text()).rstrip() + "\n" if "stage1" in quench
+              else f'.include "{Path(preamp).resolve()}"\n')
+    return f"{stage1}.subckt {NAME} {' '.join(PORTS)}\n{body}\n.ends {NAME}\n"
 
 
 def fold(line, width=100):

@@ -243,12 +243,12 @@ def stage(where, load_capacitance=0.0, gate_shift=0.0, tail_current=None, tail_l
 # Switch
 # ==================================================================
 
-def switch_resistance(where, node, sizes_path=SIZES, folder=tables.FOLDER, cell="ec_preamp"):
+def switch_resistance(where, node, sizes_path=SIZES, folder=tables.FOLDER, cell="ec_preamp", group="switch"):
     """On-resistance of an auto-zero switch closed at vdd with both ends at node.
 
     The body is at vss, so the switch carries VSB = node of body effect.
     """
-    switch = sizes.load(sizes_path, cell)["switch"]
+    switch = sizes.load(sizes_path, cell)[group]
     table = tables.load(switch["model"], where.process, where.temp, folder)
     drop = tables.VDS[0]
     current = switch["units"] * table.lookup("id", switch["w"], switch["l"], where.vdd - node, drop, node)

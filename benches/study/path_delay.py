@@ -12,10 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from kantri import path, spice, stage  # noqa: E402
-
-VCM = 0.6
-IBIAS = 1e-6
-CLOAD = 0.5e-12
+from kantri.montecarlo import CLOAD, IBIAS, VCM  # noqa: E402
 
 # ==================================================================
 # Timing, in seconds

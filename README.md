@@ -2,7 +2,7 @@
 
 kantri sizes comparators for the SKY130 low-threshold devices at a 1.2 V supply, and checks each of its predictions against ngspice. It is proved on the echo comparator of a wearable ultrasound bladder monitor, which marks the front-wall and back-wall echoes at the output of the time-gain amplifier so that the wall depth follows from their gap.
 
-The block is built from xschem schematics, Magic layout scripts and ngspice benches. Two of its cells are drawn and laid out: the stage 1 preamp `ec_preamp` and the replica-loop bias `ec_bias` that sets every tail current. The first parts of the sizing engine are built: the gm/ID tables of the kit devices and the load resistor (`kantri tables`, described in the datasheet *kantri tables: gm/ID and load tables*), the mismatch coefficients from the kit's pair Monte Carlo (`kantri pelgrom`, datasheet *kantri pelgrom: mismatch coefficients*), and the stage, replica-loop, switch, delay, kT/C, injection and noise equations with a schematic-level netlist of one path at the probe point W8 (report *kantri equations: stage, switch, delay and noise*). The rest of the block and of the engine are being built, and every part that is missing stands as a row in `signoff/pending`.
+The block is built from xschem schematics, Magic layout scripts and ngspice benches. Two of its cells are drawn and laid out: the stage 1 preamp `ec_preamp` and the replica-loop bias `ec_bias` that sets every tail current. The first parts of the sizing engine are built: the gm/ID tables of the kit devices and the load resistor (`kantri tables`, described in the datasheet *kantri tables: gm/ID and load tables*), the mismatch coefficients from the kit's pair Monte Carlo (`kantri pelgrom`, datasheet *kantri pelgrom: mismatch coefficients*), and the stage, replica-loop, switch, delay, kT/C, injection, noise and input-offset equations with a schematic-level netlist of one path at the probe point W8 and its trip-point Monte Carlo (report *kantri equations: stage, switch, delay, noise and offset*). The rest of the block and of the engine are being built, and every part that is missing stands as a row in `signoff/pending`.
 
 ## 1 Commands
 
@@ -38,7 +38,7 @@ The folders are given below.
 
 | folder | contents |
 |---|---|
-| `kantri/` | the Python package: gm/ID tables and plots, mismatch fit, stage, loop, switch, delay, sampling and noise equations, path netlist, netlist reader, sizes check, layout check, measurements, ngspice runner |
+| `kantri/` | the Python package: gm/ID tables and plots, mismatch fit, stage, loop, switch, delay, sampling, noise and offset equations, path netlist and its trip Monte Carlo, netlist reader, sizes check, layout check, measurements, ngspice runner |
 | `design/echo_comparator/` | xschem schematics and symbols, and `sizes.toml`, the one source of device sizes |
 | `layout/` | Magic Tcl scripts that draw each cell from `sizes.toml`, and the groups of the own layout check |
 | `benches/` | ngspice benches and bench scripts run by `signoff`; `benches/study/` holds runs made outside CI |
