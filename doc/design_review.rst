@@ -334,7 +334,8 @@ The findings, their fixes and the state of their cover are given in the table be
      - high
      - A third delay t3 after the DAC step before the outputs are valid.
      - Row ``no_false_mark`` with mismatch samples.
-     - Not built (release timing). Open row.
+     - Not built. The out gate after the DAC step comes with the path's schematic and benches
+       (release timing); row ``no_false_mark`` stands in ``signoff/pending``.
    * - T4
      - The offset rule charged stage 2 with a term that stage 3's auto-zero removes, so the offset
        proof would miss its band and the optimiser would enlarge stage 2 for nothing.
@@ -357,15 +358,20 @@ The findings, their fixes and the state of their cover are given in the table be
      - The row holds the slower edge of both paths; the common-source load current is a sizing
        variable.
      - Delay bench, both edges of both paths.
-     - Not built (delay bench).
+     - The delay equation gives both edges (within 15 % of the path, run E2), and the W8 path's
+       falling edge is the slower one at every corner (run D1). The delay bench of both paths
+       comes with the path's benches, and the load current as a sizing variable with the
+       optimiser.
    * - F2
      - A switch whose outer terminal idles at vss leaks at VGS = 0 and moves its stored gate toward
        a mark.
      - high
      - T-switches in stages 2 and 3 and the converter, held at the replica node in receive.
      - Drift bench at ff_hot at codes 1 and 15; row ``no_false_mark``.
-     - Not built (stages 2 and 3). Stage 1's outputs stay near 0.35 V, so its switches hold at
-       VGS of about -0.35 V (row ``stage1_hold``).
+     - The T-switches and the idle-hold cases come with the path's schematic and benches; the W8
+       netlist still has plain switches. The off-current equation takes the outer terminal at any
+       level (run W1). Stage 1's outputs stay near 0.35 V, so its switches hold at VGS of about
+       -0.35 V (row ``stage1_hold``).
    * - F3
      - The code 15 step raises the gates' common mode by 30 mV and takes stage 1's tail margin
        below the rule at ss_cold.

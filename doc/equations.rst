@@ -552,11 +552,11 @@ The proof is ``benches/study/offset_proof.py`` (run O1). ``kantri.montecarlo`` w
 netlist with ``ec_bias``, takes the operating point with every switch closed, releases the stages
 at 100 ns, 150 ns, 200 ns and 250 ns (t1 = 50 ns), then ramps the input from -4 mV to +4 mV and
 back at 8 mV/us. The trip is the mean of the two crossings, so the path's lag cancels.
-Each sample draws its mismatch under its own seed (``setseed`` before ``reset``), 20 samples to an
-ngspice process. A group's mismatch is switched off by ``mult=1e12``: the kit divides every draw
-by its square root, while ``m`` keeps the current. Run O1 took 441 s on 8 cores with 120 samples at each
-Monte Carlo corner and each fault run, and 40 in each one-group run; the offset predictions of the
-five corners and two faults took 124 s of it.
+Each sample draws its mismatch under its own seed (``setseed`` before ``reset``), and the samples of
+a run loop in one ngspice process. A group's mismatch is switched off by ``mult=1e12``: the kit divides every draw
+by its square root, while ``m`` keeps the current. Run O1 took 485 s on 8 cores with 120 samples at each
+Monte Carlo corner and each fault run, and 40 in each one-group run, 13 processes sharing the cores;
+the offset predictions of the five corners and two faults took 173 s of it.
 
 The systematic term against the trip of the path without mismatch, and the sigma against the Monte
 Carlo, are given below (run O1, in mV, band 35 %).
@@ -791,9 +791,9 @@ The runs agree with the mismatch part within 12 %: the capacitor cut's mean is 0
 0.84 mV and 0.28 mV at ff_hot (120 samples each, run O1). Neither fault passes the 2 mV limit on
 mismatch alone. The doubled tail passes it only at ss_hot from the 0.56 V disturbed start, where
 its stage 1 tau1 grows to 176 ns and the settling term reaches 1.26 mV; cutting every capacitor to
-a tenth shortens every tau, so its settling falls away. Section 3.4 of the architecture and review
-finding T5 expected about 4 mV for the capacitor cut; the dividers lose less than that estimate
-assumed (G falls from 21.1 to 13.1 at ff_hot), which is finding Q10 of the design review.
+a tenth shortens every tau, so its settling falls away. Review finding T5 expected about 4 mV for
+the capacitor cut; the dividers lose less than that estimate assumed (G falls from 21.1 to 13.1 at
+ff_hot), which is finding Q10 of the design review.
 
 10 Inputs and limits
 ====================

@@ -31,6 +31,7 @@ SETTLE  = 100e-9
 RAMP    = 1e-6
 SPAN    = 4e-3
 SEED    = 13000
+EDGE_SHARE = 0.9
 
 # ngspice prints a vector with six significant digits, so a seed passed
 # through one stays below a million to stay exact.
@@ -195,17 +196,26 @@ def run_chunk(where, first, samples, folder, seed=SEED, quench=(), span=SPAN, mi
                        f"{head}{body}\n.end\n")
     log = spice.execute(written, timeout=MINUTE * samples + 2 * MINUTE)
     trips, lags = parse(log, first, samples)
-    for trip in trips:
-        if abs(trip) > 0.9 * span:
-            raise MonteCarloError(f"{where.name}: a trip of {trip * 1e3:.3f} mV is at the edge of the "
-                                  f"+-{span * 1e3:g} mV ramp, so it is not a crossing of the ramp")
+    inside(trips, span, where.name)
     return trips, lags
 
 
-def run(where, samples, folder, jobs=1, seed=SEED, quench=(), span=SPAN, chunk=20, **paths):
-    """Trip points of samples 0 .. samples - 1 at one corner, chunk samples to an ngspice process."""
+def inside(trips, span, name):
+    """Refuse a trip within the last tenth of the ramp, where the crossing is not the ramp's."""
+    for trip in trips:
+        if abs(trip) > EDGE_SHARE * span:
+            raise MonteCarloError(f"{name}: a trip of {trip * 1e3:.3f} mV is at the edge of the "
+                                  f"+-{span * 1e3:g} mV ramp, so it is not a crossing of the ramp")
+
+
+def run(where, samples, folder, jobs=1, seed=SEED, quench=(), span=SPAN, chunk=None, **paths):
+    """Trip points of samples 0 .. samples - 1 at one corner.
+
+    All samples loop in one ngspice process unless chunk splits them.
+    """
     if samples < 2:
         raise MonteCarloError("a sigma needs at least two samples")
+    chunk = chunk or samples
     starts = list(range(0, samples, chunk))
     tasks = {f"{where.name}/{start:04d}": (lambda start=start: run_chunk(
         where, start, min(chunk, samples - start), Path(folder) / f"{start:04d}", seed, quench, span, **paths))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from kantri import montecarlo, offset, path, pelgrom, stage
+from kantri import montecarlo, offset, path, pelgrom, spice, stage
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "echo_comparator" / "sizes.toml"
@@ -153,6 +153,19 @@ def test_device_sigma_falls_with_area(coefficients):
     assert 5.0e-3 < one < 5.6e-3
 
 
+def test_converter_range(predicted):
+    where = stage.corner("ff_hot", LIMITS)
+    found = offset.delay.path_points(where, SIZES)
+    converter = offset.Converter(where, offset.sizes.load(SIZES, "ec_path"), found, offset.tables.FOLDER)
+    top = converter.source - offset.tables.VDS[0]
+    assert converter.gains(top - 1e-3)["gp"] > 0
+    with pytest.raises(offset.OffsetError, match="outside its range"):
+        converter.gains(top + 1e-3)
+    # The two gate slopes differ: the diode-side device is at a lower VSD
+    rest = converter.gains(predicted["ff_hot"].converter_rest)
+    assert rest["gp"] < -rest["gn"] < 1.15 * rest["gp"]
+
+
 def test_strip_sigma_by_hand():
     body, head = offset.resistor_coefficients()
     assert body == pytest.approx(2.06e-2) and head == pytest.approx(6.3e-2)
@@ -221,6 +234,21 @@ def test_parse_refuses_garbled_logs():
         montecarlo.parse("sample 0 trip nan lag 2e-5\n", 0, 1)
 
 
+def test_trip_at_the_ramp_edge_refused():
+    montecarlo.inside([0.89e-3, -0.89e-3], 1e-3, "tt")
+    for trip in (0.91e-3, -0.91e-3):
+        with pytest.raises(montecarlo.MonteCarloError, match="edge of the"):
+            montecarlo.inside([0.1e-3, trip], 1e-3, "tt")
+
+
+def test_ramp_that_misses_the_trip_fails(tmp_path):
+    # ff_hot trips at 0.53 mV: a +-0.3 mV ramp never crosses it, and the
+    # failed measurement fails the run instead of giving a trip
+    where = stage.corner("ff_hot", LIMITS)
+    with pytest.raises((montecarlo.MonteCarloError, spice.SpiceError)):
+        montecarlo.nominal(where, tmp_path, span=0.3e-3, sizes_path=SIZES, preamp=PREAMP, bias=BIAS)
+
+
 def test_deck_refusals():
     where = stage.corner("tt", LIMITS)
     paths = {"sizes_path": SIZES, "preamp": PREAMP, "bias": BIAS}
@@ -236,6 +264,8 @@ def test_deck_refusals():
         montecarlo.deck(where, 1, sizes_path=SIZES, preamp=PREAMP, bias=ROOT / "nothing.spice")
     with pytest.raises(montecarlo.MonteCarloError, match="two samples"):
         montecarlo.run(where, 1, "unused")
+    with pytest.raises(montecarlo.MonteCarloError, match="shorter than"):
+        montecarlo.deck(where, 1, az_time=2e-9, **paths)
 
 
 def test_quench_switches_off_one_group():

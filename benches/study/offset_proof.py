@@ -118,21 +118,25 @@ def main():
         settled = dict(zip(settle_cases, pool.map(settle_run, settle_cases)))
         settle_cases = [case for case in settle_cases if case[1]]
         settle_predicted = dict(zip(settle_cases, pool.map(settle_predict, settle_cases)))
-    full = {name: montecarlo.run(by_name[name], arguments.samples, folder / "full" / name, jobs=arguments.jobs)
+    # Every Monte Carlo loops its samples in one ngspice process; the runs
+    # share the cores
+    runs = {("full", name): (by_name[name], arguments.samples, folder / "full" / name, {})
             for name in CORNERS}
-    groups = {}
     for group in path.MISMATCH:
         quench = tuple(other for other in path.MISMATCH if other != group)
-        groups[group] = montecarlo.run(by_name[GROUP_CORNER], arguments.group_samples, folder / "groups" / group,
-                                       jobs=arguments.jobs, quench=quench)
-
-    faults = {}
+        runs[("group", group)] = (by_name[GROUP_CORNER], arguments.group_samples, folder / "groups" / group,
+                                  {"quench": quench})
     for case, name in FAULT_RUNS:
         files = folder / "faults" / f"{case}_{name}"
         sizes_path, preamp = fault_files(case, by_name[name].passive, files)
-        faults[(case, name)] = montecarlo.run(by_name[name], arguments.fault_samples, files / "runs",
-                                              jobs=arguments.jobs, span=4 * montecarlo.SPAN, sizes_path=sizes_path,
-                                              preamp=preamp)
+        runs[("fault", case, name)] = (by_name[name], arguments.fault_samples, files / "runs",
+                                       {"span": 4 * montecarlo.SPAN, "sizes_path": sizes_path, "preamp": preamp})
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        done = dict(zip(runs, pool.map(lambda key: montecarlo.run(runs[key][0], runs[key][1], runs[key][2],
+                                                                  **runs[key][3]), runs)))
+    full = {key[1]: value for key, value in done.items() if key[0] == "full"}
+    groups = {key[1]: value for key, value in done.items() if key[0] == "group"}
+    faults = {key[1:]: value for key, value in done.items() if key[0] == "fault"}
 
     # ==================================================================
     # Report
