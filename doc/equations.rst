@@ -553,7 +553,8 @@ netlist with ``ec_bias``, takes the operating point with every switch closed, re
 at 100 ns, 150 ns, 200 ns and 250 ns (t1 = 50 ns), then ramps the input from -4 mV to +4 mV and
 back at 8 mV/us. The trip is the mean of the two crossings, so the path's lag cancels.
 Each sample draws its mismatch under its own seed (``setseed`` before ``reset``), and the samples of
-a run loop in one ngspice process. A group's mismatch is switched off by ``mult=1e12``: the kit divides every draw
+a run loop in one ngspice process. The same seeds serve every corner and group, so the corners'
+samples share their draws and their sigmas are not independent estimates. A group's mismatch is switched off by ``mult=1e12``: the kit divides every draw
 by its square root, while ``m`` keeps the current. Run O1 took 485 s on 8 cores with 120 samples at each
 Monte Carlo corner and each fault run, and 40 in each one-group run, 13 processes sharing the cores;
 the offset predictions of the five corners and two faults took 173 s of it.
