@@ -150,7 +150,7 @@ class Converter:
     the two pair devices work at different drain voltages.
     """
 
-    def __init__(self, where, groups, found, folder, gate=None, current=None):
+    def __init__(self, where, groups, found, folder, vsg, gate=None, current=None):
         self.where = where
         self.pair, self.mirror, self.tail = groups["converter_pair"], groups["mirror"], groups["converter_tail"]
         self.pfet = tables.load("pfet_01v8_lvt", where.process, where.temp, folder)
@@ -167,7 +167,7 @@ class Converter:
             self.diode = delay.solve_diode(found.mirror, self.current / 2)
             self.source = stage.solve_source(self.pfet, self.current / 2 / self.pair["units"], self.pair["w"],
                                              self.pair["l"], self.gate, self.diode, where.vdd)
-        self.vsg = stage.tail_gate(where, folder=folder)
+        self.vsg = vsg
         self.cache = {}
 
     def look(self, table, group, quantity, vgs, vds, vsb=0.0):
@@ -240,8 +240,10 @@ class Converter:
         return 2 * (-trip["gn"] * moved - trip[key] * size) / (trip["gp"] - trip["gn"])
 
 
-def switch_level(where, groups, folder, level=SWITCH_LEVEL):
+def switch_level(where, groups, folder, vsg, level=SWITCH_LEVEL):
     """Converter output at which the common-source device carries its load unit with its drain at level vdd.
+
+    vsg is the tail gate line's VSG, which the load unit copies.
 
     Returns (switching level, gm of the common-source device, gm of its load).
     """
@@ -249,7 +251,6 @@ def switch_level(where, groups, folder, level=SWITCH_LEVEL):
     nfet = tables.load("nfet_01v8_lvt", where.process, where.temp, folder)
     pfet = tables.load("pfet_01v8_lvt", where.process, where.temp, folder)
     drain = level * where.vdd
-    vsg = stage.tail_gate(where, folder=folder)
     load_point = (load["w"], load["l"], vsg, where.vdd - drain, 0.0)
     current = load["units"] * pfet.lookup("id", *load_point)
     device = delay.Device(nfet, common["w"], common["l"], common["units"])
@@ -264,7 +265,7 @@ def switch_level(where, groups, folder, level=SWITCH_LEVEL):
 # Offset
 # ==================================================================
 
-def stage_output(point, pair, tail, load, where, folder, coefficients, strip):
+def stage_output(point, pair, tail, load, where, folder, coefficients, strip, vsg):
     """Sigma of one output level of an auto-zeroed stage, V, from its pair, tail and loads.
 
     Each side is a diode in auto-zero: Vs - R I = VSG(I) + e, the sides
@@ -275,7 +276,6 @@ def stage_output(point, pair, tail, load, where, folder, coefficients, strip):
     pfet = tables.load("pfet_01v8_lvt", where.process, where.temp, folder)
     r = point.load + 1 / point.gm
     half = point.tail_current / 2
-    vsg = stage.tail_gate(where, folder=folder)
     tail_gm = tail["units"] * pfet.lookup("gm", tail["w"], tail["l"], vsg, where.vdd - point.source, 0.0)
     pair_sigma = device_sigma(coefficients, pair, half)
     tail_sigma = device_sigma(coefficients, tail, point.tail_current)
@@ -325,11 +325,13 @@ def offset(where, sizes_path=stage.SIZES, folder=tables.FOLDER, coefficients=Non
     gain = ahead[-1]
 
     # Systematic trip: the converter rests near the stage 3 level and must
-    # reach the common-source stage's switching level after release
-    converter = Converter(where, groups, found, folder)
+    # reach the common-source stage's switching level after release. Every
+    # tail copies the VSG of the tail gate line.
+    vsg = stage.tail_gate(where, sizes_path, folder)
+    converter = Converter(where, groups, found, folder, vsg)
     three = found.points[2]
     rest = converter.rest(three.node)
-    level, common_gm, load_gm = switch_level(where, groups, folder)
+    level, common_gm, load_gm = switch_level(where, groups, folder, vsg)
     systematic = converter.swing(rest, level) / gain
     trip = converter.gains(level)
     through = 2 / (trip["gp"] - trip["gn"])
@@ -340,7 +342,7 @@ def offset(where, sizes_path=stage.SIZES, folder=tables.FOLDER, coefficients=Non
     # the common-source stage and its load move the switching level.
     strip = strip_sigma(groups["stage3_load"], resistor.resistance(groups["stage3_load"]["l"], where.temp))
     three_level = stage_output(three, groups["stage3_pair"], groups["stage3_tail"], groups["stage3_load"], where,
-                               folder, coefficients, strip)
+                               folder, coefficients, strip, vsg)
     half = converter.current / 2
     pair_sigma = device_sigma(coefficients, groups["converter_pair"], half)
     mirror_sigma = device_sigma(coefficients, groups["mirror"], half)
@@ -358,11 +360,11 @@ def offset(where, sizes_path=stage.SIZES, folder=tables.FOLDER, coefficients=Non
     step = 0.005
     swings = []
     for sign in (1, -1):
-        moved = Converter(where, groups, found, folder, gate=three.node + sign * step)
+        moved = Converter(where, groups, found, folder, vsg, gate=three.node + sign * step)
         swings.append(moved.swing(moved.rest(moved.gate), level))
     level_slope = (swings[0] - swings[1]) / (2 * step)
     share = 0.02
-    moved = Converter(where, groups, found, folder, gate=three.node * (1 + share),
+    moved = Converter(where, groups, found, folder, vsg, gate=three.node * (1 + share),
                       current=converter.current * (1 + share))
     current_slope = (moved.swing(moved.rest(moved.gate), level + share * load_current / common_gm)
                      - converter.swing(rest, level)) / share
@@ -380,7 +382,7 @@ def offset(where, sizes_path=stage.SIZES, folder=tables.FOLDER, coefficients=Non
             + (converter.shift(rest, level, "co", resting["mirror_gm"]) * mirror_sigma) ** 2
             + (through * common_sigma) ** 2) / gain,
         "output": 0.0,
-        "bias": abs(current_slope) * bias_spread(where, sizes_path, folder, coefficients) / gain,
+        "bias": abs(current_slope) * bias_spread(where, sizes_path, folder, coefficients, vsg) / gain,
     }
 
     # Settling. A residue x left on stage 1's gates when it releases makes
@@ -389,7 +391,6 @@ def offset(where, sizes_path=stage.SIZES, folder=tables.FOLDER, coefficients=Non
     # releases in turn, and what the converter has not absorbed stays.
     taus, held = settling_taus(where, found, groups, preamp, cin, gate1, converter, rest, sizes_path, folder,
                                capacitor_scale)
-    one = found.points[0]
     residue = disturbance * math.exp(-az_time / taus[0])
     settling = residue * (1 + one.gain) / one.gain * math.exp(-t1 * sum(1 / tau for tau in taus[1:]))
 
@@ -412,7 +413,7 @@ def offset(where, sizes_path=stage.SIZES, folder=tables.FOLDER, coefficients=Non
                   injection)
 
 
-def bias_spread(where, sizes_path, folder, coefficients):
+def bias_spread(where, sizes_path, folder, coefficients, tail_vsg):
     """Relative sigma of the unit current from the mismatch inside ec_bias.
 
     The loop holds the replica top at the divider tap plus its amplifier's
@@ -442,7 +443,6 @@ def bias_spread(where, sizes_path, folder, coefficients):
 
     # Replica tail at the unit current, the stage 1 tails' VSD
     tail = groups["replica_tail"]
-    tail_vsg = stage.tail_gate(where, sizes_path, folder)
     tail_gm = tail["units"] * pfet.lookup("gm", tail["w"], tail["l"], tail_vsg,
                                           where.vdd - bias.reference - tail_vsg, 0.0)
     tap, total = DIVIDER_TAP

@@ -156,7 +156,8 @@ def test_device_sigma_falls_with_area(coefficients):
 def test_converter_range(predicted):
     where = stage.corner("ff_hot", LIMITS)
     found = offset.delay.path_points(where, SIZES)
-    converter = offset.Converter(where, offset.sizes.load(SIZES, "ec_path"), found, offset.tables.FOLDER)
+    converter = offset.Converter(where, offset.sizes.load(SIZES, "ec_path"), found, offset.tables.FOLDER,
+                                 stage.tail_gate(where, SIZES))
     top = converter.source - offset.tables.VDS[0]
     assert converter.gains(top - 1e-3)["gp"] > 0
     with pytest.raises(offset.OffsetError, match="outside its range"):
