@@ -5,6 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 PYTHON   ?= python3
+CORES    := $(shell nproc)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
@@ -30,8 +31,8 @@ setup:
 # ==================================================================
 # Tables
 # ==================================================================
-# Only the corners that sizing and the proofs read are built here; the
-# full set (tt, ss and ff at -40, 27, 85 and 125 C) is 'kantri tables --full'.
+# Only the five corners of the specification are built here; the full
+# set (tt, ss and ff at -40, 27, 85 and 125 C) is 'kantri tables --full'.
 # The committed plots are refreshed on request.
 
 TABLES := build/tables/built
@@ -104,8 +105,10 @@ check-layout: layout
 	$(PYTHON) -m kantri check-layout --config layout/check_layout.toml \
 	  --sizes design/echo_comparator/sizes.toml $(LAYOUTS)
 
+# One pytest worker a core, each test file on one worker, so that a
+# file's shared runs are made once
 test: setup tables pelgrom netlist layout check-layout
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(CORES) --dist loadfile tests
 
 signoff: setup netlist layout
 	signoff run signoff/echo_comparator.toml

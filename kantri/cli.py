@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 
 from kantri import layout_check, pelgrom, sizes, spice, tables
@@ -50,18 +49,13 @@ def check_layout(arguments):
 def build_tables(arguments):
     names = arguments.device or list(tables.DEVICES)
     try:
-        if arguments.full:
-            corners, signal_only = tables.full_corners(), []
-        else:
-            # tt at the other temperatures serves the corner-order check of the signal devices only
-            corners = tables.specification_corners(arguments.limits, with_typical=False)
-            signal_only = [corner for corner in tables.specification_corners(arguments.limits) if corner not in corners]
+        corners = tables.full_corners() if arguments.full else tables.specification_corners(arguments.limits)
         count, seconds = tables.build(names, corners, arguments.out, arguments.jobs,
-                               report=lambda line: print(line, flush=True), signal_only=signal_only)
+                                      report=lambda line: print(line, flush=True))
     except (tables.TableError, spice.SpiceError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 2
-    print(f"tables: {count} tables in {seconds:.0f} s on {arguments.jobs or os.cpu_count()} workers")
+    print(f"tables: {count} tables in {seconds:.0f} s on {arguments.jobs or spice.cores()} workers")
     return 0
 
 
@@ -117,7 +111,7 @@ def main(argv=None):
     build.add_argument("--full", action="store_true", help="tt, ss and ff at -40, 27, 85 and 125 C")
     build.add_argument("--limits", default=str(tables.LIMITS), help="specification whose corners are built")
     build.add_argument("--out", default=str(tables.FOLDER))
-    build.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (cores by default)")
+    build.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (the cores this process may use by default)")
     build.set_defaults(run=build_tables)
 
     fit = commands.add_parser("pelgrom", help="mismatch coefficients from pair Monte Carlo")

@@ -8,10 +8,13 @@ import numpy as np
 
 from kantri import tables
 
-WIDTH = 4.0
+# 2 um is a tabulated width of every device, and the inverter pull-up is
+# tabulated only up to L 0.5 um
+WIDTH = 2.0
 VDS = 0.6
-LENGTHS = (0.5, 2.0)
-STYLES = {0.5: "-", 2.0: "--"}
+LENGTHS = {"sky130_fd_pr__pfet_01v8": (0.15, 0.5)}
+SIGNAL_LENGTHS = (0.5, 2.0)
+STYLES = ("-", "--")
 COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red"}
 
 
@@ -33,10 +36,10 @@ def device_figure(name, corners, folder):
     vgs = np.array(tables.VGS[15:])
     for process, temp in corners:
         table = tables.load(name, process, temp, folder)
-        for length in LENGTHS:
+        for length, line in zip(LENGTHS.get(name, SIGNAL_LENGTHS), STYLES):
             efficiency = table.lookup("gm_id", WIDTH, length, vgs, VDS)
             label = f"{process} {temp:g} C, L {length:g} um"
-            style = dict(color=COLOURS[process], linestyle=STYLES[length], alpha=0.55 if temp < 0 else 1.0,
+            style = dict(color=COLOURS[process], linestyle=line, alpha=0.55 if temp < 0 else 1.0,
                          linewidth=1.2, label=label)
             left.semilogx(table.lookup("id_w", WIDTH, length, vgs, VDS), efficiency, **style)
             middle.semilogy(efficiency, table.lookup("ft", WIDTH, length, vgs, VDS), **style)
@@ -75,7 +78,7 @@ def resistor_figure(folder):
 
 
 def write(folder, out, limits=tables.LIMITS):
-    corners = tables.specification_corners(limits, with_typical=False)
+    corners = tables.specification_corners(limits)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []

@@ -155,11 +155,16 @@ def values(log):
     return found
 
 
+def cores():
+    """Cores this process may run on, which taskset and CI runners set below the machine's count."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def parallel(tasks, jobs, tag, report, errors=()):
     """Run {label: callable} on a pool, a progress line each. Returns (results, failures)."""
     started = time.monotonic()
     results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
         futures = {pool.submit(task): label for label, task in tasks.items()}
         for done, future in enumerate(as_completed(futures), start=1):
             label = futures[future]

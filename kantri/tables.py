@@ -20,7 +20,7 @@ from kantri import spice
 
 FOLDER = Path("build/tables")
 LIMITS = Path("signoff/echo_comparator.limits.toml")
-FORMAT = 2
+FORMAT = 3
 
 
 class TableError(Exception):
@@ -30,8 +30,19 @@ class TableError(Exception):
 # ==================================================================
 # Grid
 # ==================================================================
+# The kit fits each device piece by piece in W, and id per um bends
+# inside a piece and jumps at its edges (by up to 27 % in weak inversion
+# at ss_cold), so widths are never interpolated. Each device holds the
+# per-finger widths that the engine may choose, one or two in each piece
+# it uses, and a lookup at any other width is refused.
 
-WIDTHS = (0.42, 1.0, 4.0, 10.0)
+# Edges of the kit's width pieces (wmin and wmax of models_fet.spice)
+PIECES = {
+    "sky130_fd_pr__nfet_01v8_lvt": (0.42, 1.0, 3.0, 5.0, 7.0),
+    "sky130_fd_pr__pfet_01v8_lvt": (0.42, 0.55, 1.0, 3.0, 5.0, 7.0),
+    "sky130_fd_pr__nfet_01v8":     (0.42, 0.55, 1.0, 3.0, 5.0, 7.0),
+    "sky130_fd_pr__pfet_01v8":     (0.42, 0.55, 1.0, 3.0, 5.0, 7.0),
+}
 
 # The plan's lengths (0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0 and 4.0 um) step
 # too far for weak inversion at ss_cold, where the reverse short-channel
@@ -39,10 +50,13 @@ WIDTHS = (0.42, 1.0, 4.0, 10.0)
 # 0.7 um), and the kit's bins kink at their edges. Lengths are added
 # inside each bin and at the PMOS bin edge of 1.5 um.
 LENGTHS = (0.35, 0.42, 0.5, 0.6, 0.7, 0.85, 1.0, 1.2, 1.4, 1.5, 1.7, 2.0, 2.5, 3.0, 3.5, 4.0)
-SWITCH_LENGTHS = (0.15, 0.165, 0.18, 0.2, 0.22, 0.25, 0.3) + LENGTHS
+SHORT_LENGTHS = (0.15, 0.165, 0.18, 0.2, 0.22, 0.25, 0.3)
+SWITCH_LENGTHS = SHORT_LENGTHS + LENGTHS
+PULL_UP_LENGTHS = SHORT_LENGTHS + (0.35, 0.42, 0.5)
 VGS = tuple(round(0.01 * step, 2) for step in range(121))
 VDS = (0.01, 0.025, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2)
 VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
+GROUNDED_VSB = (0.0, 0.2, 0.4)
 PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40.0, 27.0, 85.0, 125.0)
 
@@ -50,8 +64,7 @@ NOISE_VGS = tuple(round(0.1 * step, 1) for step in range(2, 13))
 NOISE_VSB = (0.0, 0.4, 0.8)
 NOISE_FREQUENCIES = (1e6, 3e6)
 
-QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cgdo", "cgso", "capbd",
-              "capbs")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd", "cgdo", "cgso", "capbd", "capbs")
 NOISE = ("thermal", "flicker_1meg", "flicker_3meg")
 DERIVED = ("gm_id", "id_w", "ft", "gain")
 
@@ -63,15 +76,28 @@ DIFFUSION = 0.29
 class Device:
     name: str
     polarity: int
+    widths: tuple
     lengths: tuple
-    signal: bool = True
+    vsb: tuple = VSB
+    noise: bool = False
+
+    @property
+    def columns(self):
+        """Instances times body biases of one sweep, which sets a table's run time."""
+        return len(self.widths) * len(self.lengths) * len(VDS) * (len(self.vsb) + (len(NOISE_VSB) if self.noise else 0))
 
 
+# Every nfet_01v8_lvt and pfet_01v8 of the block has its source on a rail,
+# so those two carry a short body-bias axis. Only the PMOS pairs have an
+# equation that reads noise.
 DEVICES = {
-    "sky130_fd_pr__nfet_01v8_lvt": Device("sky130_fd_pr__nfet_01v8_lvt", 1, LENGTHS),
-    "sky130_fd_pr__pfet_01v8_lvt": Device("sky130_fd_pr__pfet_01v8_lvt", -1, LENGTHS),
-    "sky130_fd_pr__nfet_01v8": Device("sky130_fd_pr__nfet_01v8", 1, SWITCH_LENGTHS, signal=False),
-    "sky130_fd_pr__pfet_01v8": Device("sky130_fd_pr__pfet_01v8", -1, SWITCH_LENGTHS, signal=False),
+    "sky130_fd_pr__nfet_01v8_lvt": Device("sky130_fd_pr__nfet_01v8_lvt", 1, (0.42, 1.0, 2.0, 4.0), LENGTHS,
+                                          GROUNDED_VSB),
+    "sky130_fd_pr__pfet_01v8_lvt": Device("sky130_fd_pr__pfet_01v8_lvt", -1, (0.42, 0.84, 1.25, 2.0, 4.0, 5.0),
+                                          LENGTHS, noise=True),
+    "sky130_fd_pr__nfet_01v8": Device("sky130_fd_pr__nfet_01v8", 1, (0.42, 1.0, 2.0, 5.0), SWITCH_LENGTHS),
+    "sky130_fd_pr__pfet_01v8": Device("sky130_fd_pr__pfet_01v8", -1, (0.42, 0.84, 2.0, 10.0), PULL_UP_LENGTHS,
+                                      GROUNDED_VSB),
 }
 RESISTOR = "sky130_fd_pr__res_high_po_0p35"
 RESISTOR_WIDTH = 0.35
@@ -94,12 +120,8 @@ def table_path(folder, name, process, temp):
     return Path(folder) / name / f"{corner_name(process, temp)}.npz"
 
 
-def specification_corners(limits=LIMITS, with_typical=True):
-    """(process, temperature) of every corner of the specification, with tt at each temperature.
-
-    tt is added at the specification's temperatures so that the corner
-    order of the signal devices can be compared at one temperature.
-    """
+def specification_corners(limits=LIMITS):
+    """(process, temperature) of every corner of the specification."""
     try:
         corners = tomllib.loads(Path(limits).read_text())["corner"]
         found = {(corner["process"], float(corner["temp"])) for corner in corners}
@@ -108,8 +130,6 @@ def specification_corners(limits=LIMITS, with_typical=True):
     for process, temp in found:
         if process not in PROCESSES or temp not in TEMPERATURES:
             raise TableError(f"corner {process} {temp:g} C of {limits} is outside the table grid")
-    if with_typical:
-        found |= {("tt", temp) for _, temp in found}
     return sorted(found, key=lambda corner: (PROCESSES.index(corner[0]), corner[1]))
 
 
@@ -134,34 +154,34 @@ def transistor_deck(device_, process, temp):
 
     Each (W, L, VDS) is its own instance on shared gate and bulk lines,
     so one DC sweep of the gate gives the whole VGS axis of all of them.
-    Every instance drains through its own zero-volt source, and the sum
-    of those currents is the noise output, so one noise run gives the
-    channel noise of every instance as its own contribution.
+    The drain sources' currents are summed into the noise output, so one
+    noise run gives the channel noise of every instance as its own
+    contribution.
     """
     sign = device_.polarity
     lines = [f"* kantri table {device_.name} {process} {temp:g} C", spice.models(process).rstrip(),
              f".temp {temp:g}", "vg g 0 dc 0 ac 1", "vb b 0 dc 0"]
     lines += [f"vd{index} d{index} 0 {sign * vds:g}" for index, vds in enumerate(VDS)]
 
-    senses, saves = [], []
-    for w_index, w in enumerate(WIDTHS):
+    saves = []
+    for w_index, w in enumerate(device_.widths):
         for l_index, l in enumerate(device_.lengths):
             for d_index in range(len(VDS)):
                 name = instance(w_index, l_index, d_index)
                 area, perimeter = w * DIFFUSION, 2 * (w + DIFFUSION)
-                lines.append(f"v{name} d{d_index} n{name} 0")
-                lines.append(f"{name} n{name} g 0 b {device_.name} w={w:g} l={l:g} nf=1 "
+                lines.append(f"{name} d{d_index} g 0 b {device_.name} w={w:g} l={l:g} nf=1 "
                              f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
-                senses.append(f"i(v{name})")
                 saves += [f"@{inner(device_, name)}[{quantity}]" for quantity in QUANTITIES]
-    if device_.signal:
-        lines.append("bsum out 0 v=" + senses[0])
-        lines += [f"+ +{sense}" for sense in senses[1:]]
+
+    # A sense source on each instance and a sum of all of them cost a fifth
+    # of the sweep, so the noise output sums the ten drain sources instead
+    if device_.noise:
+        lines.append("bsum out 0 v=" + " + ".join(f"i(vd{index})" for index in range(len(VDS))))
         lines.append("rsum out 0 1")
 
     lines += [".control", "set filetype=binary"]
     lines += ["save " + " ".join(saves[start:start + 24]) for start in range(0, len(saves), 24)]
-    for b_index, vsb in enumerate(VSB):
+    for b_index, vsb in enumerate(device_.vsb):
         lines.append(f"alter vb dc={-sign * vsb:g}")
         lines.append(f"dc vg 0 {sign * VGS[-1]:g} {sign * (VGS[1] - VGS[0]):g}")
         lines.append(f"write dc{b_index}.raw")
@@ -170,7 +190,7 @@ def transistor_deck(device_, process, temp):
     # The saves of the sweeps would also limit the noise plot, so they go first
     lines.append("delete all")
     low, high = NOISE_FREQUENCIES
-    for b_index, vsb in enumerate(NOISE_VSB if device_.signal else ()):
+    for b_index, vsb in enumerate(NOISE_VSB if device_.noise else ()):
         lines.append(f"alter vb dc={-sign * vsb:g}")
         for g_index, vgs in enumerate(NOISE_VGS):
             lines.append(f"alter vg dc={sign * vgs:g}")
@@ -226,9 +246,9 @@ def operating(vectors, device_, name, quantity):
 
 def parse_transistor(folder, device_):
     folder = Path(folder)
-    shape = (len(QUANTITIES), len(WIDTHS), len(device_.lengths), len(VSB), len(VDS), len(VGS))
+    shape = (len(QUANTITIES), len(device_.widths), len(device_.lengths), len(device_.vsb), len(VDS), len(VGS))
     data = np.empty(shape)
-    for b_index in range(len(VSB)):
+    for b_index in range(len(device_.vsb)):
         path = folder / f"dc{b_index}.raw"
         vectors = read_raw(path)
         sweep = next((vectors[name] for name in vectors if name.endswith("sweep)")), None)
@@ -238,7 +258,7 @@ def parse_transistor(folder, device_):
                              "so the run stopped early or did not converge")
         if not np.allclose(np.abs(sweep), VGS, atol=1e-9):
             raise TableError(f"{path}: the gate sweep is not the VGS axis of the grid")
-        for w_index in range(len(WIDTHS)):
+        for w_index in range(len(device_.widths)):
             for l_index in range(len(device_.lengths)):
                 for d_index in range(len(VDS)):
                     name = instance(w_index, l_index, d_index)
@@ -248,19 +268,19 @@ def parse_transistor(folder, device_):
 
     # Currents and voltages are stored as magnitudes. The saved vectors of
     # a PMOS sweep come out positive, while its operating point reads negative.
-    for quantity in ("id", "vth", "vdsat"):
+    for quantity in ("id", "vth"):
         data[QUANTITIES.index(quantity)] = np.abs(data[QUANTITIES.index(quantity)])
 
-    kinds = NOISE if device_.signal else ()
-    shape = (len(kinds), len(WIDTHS), len(device_.lengths), len(NOISE_VSB), len(VDS), len(NOISE_VGS))
+    kinds = NOISE if device_.noise else ()
+    shape = (len(kinds), len(device_.widths), len(device_.lengths), len(NOISE_VSB), len(VDS), len(NOISE_VGS))
     noise = np.empty(shape)
-    for b_index in range(len(NOISE_VSB) if device_.signal else 0):
+    for b_index in range(len(NOISE_VSB) if device_.noise else 0):
         for g_index in range(len(NOISE_VGS)):
             path = folder / f"noise{b_index}_{g_index}.raw"
             vectors = read_raw(path)
             if len(vectors.get("frequency", ())) != len(NOISE_FREQUENCIES):
                 raise TableError(f"{path}: the noise run holds no spectrum at {NOISE_FREQUENCIES}")
-            for w_index in range(len(WIDTHS)):
+            for w_index in range(len(device_.widths)):
                 for l_index in range(len(device_.lengths)):
                     for d_index in range(len(VDS)):
                         base = f"onoise.{inner(device_, instance(w_index, l_index, d_index))}"
@@ -325,8 +345,8 @@ def build_transistor(name, process, temp, folder=FOLDER, runs=None):
     spice.execute(deck, timeout=3600)
     data, noise = parse_transistor(runs, device_)
     meta = {"format": FORMAT, "device": device_.name, "process": process, "temp": temp,
-            "quantities": list(QUANTITIES), "noise": list(NOISE) if device_.signal else []}
-    arrays = {"w": np.array(WIDTHS), "l": np.array(device_.lengths), "vsb": np.array(VSB),
+            "quantities": list(QUANTITIES), "noise": list(NOISE) if device_.noise else []}
+    arrays = {"w": np.array(device_.widths), "l": np.array(device_.lengths), "vsb": np.array(device_.vsb),
               "vds": np.array(VDS), "vgs": np.array(VGS), "data": data,
               "noise_vsb": np.array(NOISE_VSB), "noise_vgs": np.array(NOISE_VGS),
               "noise_frequency": np.array(NOISE_FREQUENCIES), "noise_data": noise}
@@ -381,22 +401,24 @@ def build_resistor(process, folder=FOLDER, runs=None):
 # Build
 # ==================================================================
 
-def build(names, corners, folder=FOLDER, jobs=None, resistor=True, report=print, signal_only=()):
-    """Build every device at every corner, one ngspice process each, in parallel.
+def longest_first(devices):
+    """Devices in the order their runs should start, so that no core idles at the end of a build."""
+    return sorted(devices, key=lambda entry: (-entry.columns, entry.name))
 
-    The corners of signal_only are built for the signal devices alone.
-    """
+
+def build(names, corners, folder=FOLDER, jobs=None, resistor=True, report=print):
+    """Build every device at every corner, one ngspice process each, in parallel."""
     chosen = [device(name) for name in names]
     spice.kit_root()
     if shutil.which("ngspice") is None:
         raise TableError("ngspice is not on PATH")
-    for process, temp in list(corners) + list(signal_only):
+    for process, temp in corners:
         if process not in PROCESSES or temp not in TEMPERATURES:
             raise TableError(f"corner {process} {temp:g} C is outside the table grid")
 
     tasks = {}
-    for device_ in chosen:
-        for process, temp in list(corners) + [corner for corner in signal_only if device_.signal]:
+    for device_ in longest_first(chosen):
+        for process, temp in corners:
             tasks[f"{device_.name} {process} {temp:g} C"] = partial(build_transistor, device_.name, process, temp, folder)
     if resistor:
         for process in sorted({process for process, _ in corners}, key=PROCESSES.index):
@@ -415,10 +437,11 @@ def build(names, corners, folder=FOLDER, jobs=None, resistor=True, report=print,
 class Table:
     """One device at one process and temperature.
 
-    Lookups are linear on log W, VSB, log VDS and VGS, and monotone
-    cubic (PCHIP) along log L. Each quantity that keeps one sign over the
-    whole table is interpolated on its logarithm, so that weak inversion
-    and body effect interpolate as the exponentials they are.
+    Widths are read only at the tabulated widths. Lookups are linear on
+    VSB, log VDS and VGS, and monotone cubic (PCHIP) along log L. Each
+    quantity that keeps one sign over the whole table is interpolated on
+    its logarithm, so that weak inversion and body effect interpolate as
+    the exponentials they are.
     """
 
     def __init__(self, path):
@@ -454,6 +477,13 @@ class Table:
             if outside.size:
                 raise TableError(f"{self}: {name} = {outside.flat[0]:g} is outside the grid "
                                  f"({axis[0]:g} to {axis[-1]:g}); nothing is extrapolated")
+        widths = axes["w"]
+        off = point[0][np.min(np.abs(point[0][..., None] - widths), axis=-1) > 1e-9]
+        if off.size:
+            raise TableError(f"{self}: w = {off.flat[0]:g} is not a tabulated width "
+                             f"({', '.join(f'{width:g}' for width in widths)} um); widths are never "
+                             "interpolated, because the kit's fit bends inside its width pieces and jumps "
+                             "between them")
 
     def interpolator(self, key, values, axes):
         from scipy.interpolate import RegularGridInterpolator
@@ -467,7 +497,7 @@ class Table:
         return self.interpolators[key]
 
     def evaluate(self, key, values, axes, w, l, vgs, vds, vsb):
-        """Linear in W, VSB, VDS and VGS at every L of the grid, then PCHIP along log L."""
+        """At a tabulated W, linear in VSB, VDS and VGS at every L of the grid, then PCHIP along log L."""
         point = [np.asarray(value, dtype=float) for value in (w, l, vsb, vds, vgs)]
         self.check(axes, point)
         point = np.broadcast_arrays(*point)
@@ -487,7 +517,7 @@ class Table:
         return float(found) if found.ndim == 0 else found
 
     def lookup(self, quantity, w, l, vgs, vds, vsb=0.0):
-        """A stored or derived quantity at W per finger and L in um, voltages in V (magnitudes)."""
+        """A stored or derived quantity at a tabulated W per finger and any L in um, voltages in V (magnitudes)."""
         def get(name):
             if name not in self.data:
                 raise TableError(f"unknown quantity '{quantity}' (one of {', '.join(QUANTITIES + DERIVED)})")
@@ -506,7 +536,8 @@ class Table:
     def noise(self, quantity, w, l, vgs, vds, vsb=0.0):
         """Drain current noise density in A^2/Hz: thermal, or flicker at 1 or 3 MHz."""
         if not self.noise_data:
-            raise TableError(f"{self}: no noise densities; they are tabulated for the signal devices only")
+            raise TableError(f"{self}: no noise densities; they are tabulated for "
+                             f"{', '.join(name for name, entry in DEVICES.items() if entry.noise)} only")
         if quantity not in self.noise_data:
             raise TableError(f"unknown noise quantity '{quantity}' (one of {', '.join(NOISE)})")
         return self.evaluate("noise:" + quantity, self.noise_data[quantity], self.noise_axes, w, l, vgs, vds, vsb)

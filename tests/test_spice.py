@@ -71,3 +71,14 @@ def test_deck_body_drops_title_and_end(tmp_path):
     deck = tmp_path / "bench.sp"
     deck.write_text("* bench : title\nr1 a 0 1k\n.END\n")
     assert spice.deck_body(deck) == "r1 a 0 1k"
+
+
+def test_pool_takes_the_cores_this_process_may_use(monkeypatch):
+    # taskset and CI runners give fewer cores than the machine holds
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert spice.cores() == 2
+    seen = []
+    monkeypatch.setattr(spice, "ThreadPoolExecutor", lambda max_workers: seen.append(max_workers) or
+                        __import__("concurrent.futures").futures.ThreadPoolExecutor(max_workers))
+    results, failures = spice.parallel({"one": lambda: 1}, None, "test", lambda line: None)
+    assert results == {"one": 1} and not failures and seen == [2]

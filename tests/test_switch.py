@@ -119,14 +119,29 @@ def test_hold_as_the_bench_reads_it(name, runs):
 
 
 @pytest.mark.parametrize("name", ["ss_hot", "ff_hot"])
-def test_hold_channel_below_the_grid(name, runs):
+def test_hold_difference_below_the_grid(name, runs):
     # The two ends' currents differ by twice the channel (VGS -0.35 V, VDS 5 mV,
     # both outside the table) and the junctions' small difference
     device, _, found = runs[name]
     predicted = device["hold_a"].current - device["hold_b"].current
     measured = found["hold_a_device"] - found["hold_b_device"]
-    assert 2 * device["hold_a"].channel > 0.4 * predicted
     assert within(predicted, measured)
+
+
+# Listed miss: at ss_hot the channel is 24 % of the hold difference
+# (1.5e-16 A of 6.1e-16 A), so the junctions' difference decides it
+# there; at ff_hot it is 33 %.
+CHANNEL_SHARE = 0.3
+SHARE_CORNERS = [pytest.param("ss_hot", marks=pytest.mark.xfail(
+    strict=False, reason="listed miss: the channel is 24 % of the hold difference at ss_hot")), "ff_hot"]
+
+
+@pytest.mark.parametrize("name", SHARE_CORNERS)
+def test_channel_dominates_the_hold_difference(name, runs):
+    # Without this the band above could be met by the junctions alone
+    device, _, _ = runs[name]
+    predicted = device["hold_a"].current - device["hold_b"].current
+    assert device["hold_a"].channel >= CHANNEL_SHARE * predicted
 
 
 @pytest.mark.parametrize("name", NAMES)

@@ -3,38 +3,50 @@
 # ------------------------------------------------------------------
 # Run from the project root after 'make tables':
 #   python3 benches/study/table_proof.py build/study/table_proof
-# The points and the independent runs are those of tests/test_tables.py.
+# The points and the independent runs are those of tests/test_tables.py:
+# the off-grid points at all five corners, and both biases at every
+# tabulated width at ss_cold and ff_hot. Listed misses are included.
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tests"))
 
-from test_tables import BUILT, CORNERS, POINTS, SWITCH_TRIODE, operating_points  # noqa: E402
+from test_tables import BUILT, CORNERS, EXTREMES, POINTS, operating_points, width_points  # noqa: E402
 
-from kantri import tables  # noqa: E402
+from kantri import spice, tables  # noqa: E402
 
 QUANTITIES = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdd", "cgdo", "capbd", "capbs")
 
 
+def errors(name, process, temp, points, folder):
+    table = tables.load(name, process, temp, BUILT)
+    expected = operating_points(name, process, temp, list(points.values()), folder)
+    found = []
+    for (label, point), reference in zip(points.items(), expected):
+        for quantity in QUANTITIES:
+            found.append((quantity, table.lookup(quantity, *point) / reference[quantity] - 1,
+                          f"{label}, {process} {temp:g} C"))
+    return found
+
+
 def main(folder):
-    print(f"{'device':30} {'quantity':8} {'worst':>8}  at")
-    for name in tables.DEVICES:
-        points = dict(POINTS)
-        if name == "sky130_fd_pr__nfet_01v8":
-            points["short"] = SWITCH_TRIODE
-        worst = {quantity: (0.0, "") for quantity in QUANTITIES}
-        for process, temp in CORNERS:
-            table = tables.load(name, process, temp, BUILT)
-            expected = operating_points(name, process, temp, list(points.values()),
-                                        Path(folder) / name / f"{process}_{temp:g}")
-            for (label, point), reference in zip(points.items(), expected):
-                for quantity in QUANTITIES:
-                    error = table.lookup(quantity, *point) / reference[quantity] - 1
-                    if abs(error) > abs(worst[quantity][0]):
-                        worst[quantity] = (error, f"{label}, {process} {temp:g} C")
-        for quantity, (error, where) in worst.items():
-            print(f"{name:30} {quantity:8} {100 * error:+7.2f} %  {where}")
+    tasks = [(name, process, temp, POINTS[name], "off-grid") for name in tables.DEVICES for process, temp in CORNERS]
+    tasks += [(name, process, temp, width_points(name), "widths") for name in tables.DEVICES
+              for process, temp in EXTREMES]
+    with ThreadPoolExecutor(spice.cores()) as pool:
+        found = list(pool.map(lambda task: errors(*task[:4], Path(folder) / task[4] / task[0] / f"{task[1]}_{task[2]:g}"),
+                              tasks))
+    worst = {}
+    for (name, *_, kind), entries in zip(tasks, found):
+        for quantity, error, where in entries:
+            key = (name, kind, quantity)
+            if abs(error) > abs(worst.get(key, (0.0, ""))[0]):
+                worst[key] = (error, where)
+    print(f"{'device':30} {'points':9} {'quantity':8} {'worst':>8}  at")
+    for (name, kind, quantity), (error, where) in worst.items():
+        print(f"{name:30} {kind:9} {quantity:8} {100 * error:+7.2f} %  {where}")
 
 
 if __name__ == "__main__":
