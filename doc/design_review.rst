@@ -13,8 +13,9 @@ representative comparator of the first plan was then built in ngspice, and the f
 beyond those findings are the R rows. The changed plan, with PMOS stages on resistor loads and a
 window comparator, went through a second round (S rows), and a second review added four cases (C1 to
 C4). Two later rounds reviewed the three-stage path (T rows) and the fully auto-zeroed path with
-high_po loads (F rows). After each round the plan was fixed and each finding was tied to the test or
-run that must cover it. The findings are recorded in *Design review of the kantri plan*. The runs
+high_po loads (F rows). A fifth round reviewed the steps that repair the tables and CI's time and
+build the path and the top cell (G rows, section 7). After each round the plan was fixed and each
+finding was tied to the test or run that must cover it. The findings are recorded in *Design review of the kantri plan*. The runs
 named below (S2, S3, X1, T2) are described in the ``ec_preamp`` datasheet, section 4 onward.
 
 2 Findings
@@ -78,14 +79,16 @@ The findings, their fixes and the state of their cover are given in the table be
      - VSB to 1.0 V, VDS from 0.01 V, switch device tabulated. A lookup off the grid raises and is
        reported.
      - Lookup tests just inside and just past each edge. No off-grid point in the sizing report.
-     - Built. VSB reaches 1.0 V and VDS starts at 0.01 V, nfet_01v8 is tabulated from L 0.15 um,
-       and every edge is looked up just inside and just past (tables datasheet, section 5). The
+     - Built. VSB reaches 1.0 V for pfet_01v8_lvt and nfet_01v8, whose sources leave the rails,
+       and 0.4 V for nfet_01v8_lvt and pfet_01v8, whose sources sit on a rail in every cell. VDS
+       starts at 0.01 V, nfet_01v8 is tabulated from L 0.15 um, and every edge is looked up just
+       inside and just past (tables datasheet, section 5). The
        sizing report comes with the optimiser.
    * - O4
      - The ss shift of pfet_01v8_lvt is 0.103 V at W 4 um and 0.138 V at 0.42 um, a factor of 3.5 in
        weak-inversion current at ss_cold. A width test at tt cannot see it.
      - medium
-     - W per finger tabulated at 0.42, 1, 4 and 10 um.
+     - W per finger tabulated, never scaled; since Q12 only tabulated widths are read.
      - Width proof at ss and ff against an independent operating point.
      - Built. At W 0.42 um the table agrees with the device's own operating point within 3 % at
        ss_cold and ff_hot, where the 4 um table scaled down misses by more than 15 % (test
@@ -494,8 +497,9 @@ below. The first column names each one here.
 =================================
 
 Building and proving the gm/ID tables, the mismatch fit and the equations found the cases below
-(runs G1 to G4 of the tables datasheet, run M1 of the mismatch datasheet, runs E1, E2, D1 and O1 of
-the equations report).
+(runs G1 to G8 of the tables datasheet, run M1 of the mismatch datasheet, runs E1, E2, D1 and O1 of
+the equations report). Q12 to Q14 were found by a second review of the landed engine, which compared
+it with simulations that the project had not seen, and by the proofs written for them.
 
 .. list-table::
    :header-rows: 1
@@ -603,7 +607,9 @@ the equations report).
      - None yet. The fault entries come with the path's benches; the offset bench must start
        disturbed, and the capacitor fault also stands on the threshold rows.
      - Fault predictions and their Monte Carlo runs in the equations report, section 9 (run O1).
-     - Open. Stated in the pending rows of the two faults.
+     - Open. Stated in the pending rows of the two faults. On the tables of run G6 the equation
+       gives 1.71 mV and 1.78 mV at ff_hot and 1.99 mV for the tail fault at ss_hot, so at these
+       sizes neither fault is predicted to pass the limit even from a disturbed start.
    * - Q11
      - ngspice prints a vector with six significant digits, so ``setseed $&draw`` with a seed past a
        million gives neighbouring samples the same seed and the same draws; 20 samples came out
@@ -612,3 +618,62 @@ the equations report).
      - Seeds of the trip Monte Carlo stay at or below 999999, and the deck writer refuses others.
      - Tests ``test_deck_refusals`` and ``test_each_sample_draws_under_its_own_seed``.
      - Built.
+   * - Q12
+     - The tables' W axis (0.42, 1, 4 and 10 um) was read straight across the kit's width pieces.
+       Between grid points id missed by 6 % to 9.5 % and gds by up to 26 % (per-finger W near 2, 7
+       and 8 um). The kit's fit bends inside each piece and jumps at its edges, by up to 42 % on id
+       at ss_cold (run G5).
+     - high
+     - Widths are never interpolated. Each device holds one or two per-finger widths in each piece
+       that the block uses, the engine chooses among them, and a lookup at any other width is
+       refused.
+     - Tests ``test_every_width_agrees_with_operating_point`` and
+       ``test_width_between_tabulated_widths_is_refused`` at ss_cold and ff_hot (run G6).
+     - Built: id and gm within 2.9 % at every tabulated width (run G6). gds is within 8 % in
+       saturation and 13 % near triode, which moves the offset design figure by up to 14 % (run G8).
+   * - Q13
+     - The guard that the channel is at least 30 % of the switch's hold difference was lowered to
+       20 % after the ss_hot result, where the channel is 24 %.
+     - medium
+     - The 30 % guard is restored in a test of its own, and ss_hot is a listed miss with its figure.
+       The 20 % band on the hold difference itself stands at both corners.
+     - Test ``test_channel_dominates_the_hold_difference``.
+     - Listed miss at ss_hot (24 %); met at ff_hot (33 %).
+   * - Q14
+     - The new proof points found three places where the length and drain axes miss the 3 % band:
+       pfet_01v8 just above its 0.25 um length bin edge (+4.2 % to +10.5 %), pfet_01v8 at L 0.16 um
+       at ss_cold (+3.2 %), and weak inversion within a few kT/q of triode at ff_hot, read across
+       the 0.5 um length bin edge and between the drain points 0.05 V and 0.1 V (-3.3 % to -5.5 %).
+     - low
+     - None in the grid. No equation reads a device there; a point below each length bin edge and a
+       drain point at 0.075 V would close them at the cost of a longer build.
+     - Tests ``test_listed_lookup_misses`` and ``test_listed_width_misses``, expected to fail.
+     - Listed misses (tables datasheet, section 5).
+
+7 Fifth round
+=============
+
+The findings of the fifth round that the repair of the tables and of CI's time covers are given
+below. The others (G1 and G3 to G5) are for the steps that build the path and the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 28 18 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - G2
+     - Today's CI took 39 min 19 s on 2 cores in the review's clean-clone run, and the plan adds
+       about 100 core-minutes for the block's benches and faults and counts ``kantri size`` nowhere,
+       so a fixed target for today's part still overruns the hour.
+     - high
+     - One core-minute budget for the whole plan, measured where it can be; where it does not close,
+       the row ``kantri:ci_time`` stands in ``signoff/pending`` with the figures.
+     - The README's CI budget (section 4) and the 2-core clean-clone runs B1 and B2.
+     - Today's CI takes 16 min 12 s on 2 cores (run B1, 35 core-minutes by part in run B2). The
+       whole plan's estimate is about 257 core-minutes, about 128 min on 2 cores, so
+       ``kantri:ci_time`` is open.

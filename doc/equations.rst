@@ -51,6 +51,14 @@ The junction and overlap come from the tables (capbd and cgdo), not from cdd, wh
 aF in saturation (tables datasheet, section 5). A load strip is an RC line grounded at its far end,
 and one third of its capacitance is counted at the output.
 
+The runs named in this report (E1, E2, L1, W1, K1, N1, D1 and O1) were made on the tables of run
+G3, whose width axis was read straight across the kit's width pieces. The tables of run G6 hold
+every width of the sizes file, and on them the predictions move by at most 1.4 % in gain and delay,
+2 % in noise, 3 mV in tail margin and 0.2 degrees in loop margin, while the offset design figure
+moves by -2.5 % to +3.8 % (1.019 mV to 1.058 mV at ff_hot). The study runs were not repeated, so
+each figure below is that of its run on the old tables (tables datasheet, section 7, run G7). The
+proof tests run on the tables that CI builds, and they hold their bands on the new ones.
+
 2 Stage and replica
 ===================
 

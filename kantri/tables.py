@@ -31,10 +31,10 @@ class TableError(Exception):
 # Grid
 # ==================================================================
 # The kit fits each device piece by piece in W, and id per um bends
-# inside a piece and jumps at its edges (by up to 27 % in weak inversion
-# at ss_cold), so widths are never interpolated. Each device holds the
-# per-finger widths that the engine may choose, one or two in each piece
-# it uses, and a lookup at any other width is refused.
+# inside a piece and jumps at its edges (by up to 42 % at ss_cold), so
+# widths are never interpolated. Each device holds the per-finger widths
+# that the engine may choose, one or two in each piece it uses, and a
+# lookup at any other width is refused.
 
 # Edges of the kit's width pieces (wmin and wmax of models_fet.spice)
 PIECES = {
