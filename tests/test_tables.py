@@ -115,13 +115,14 @@ BANDS = (("id", CURRENT_BAND), ("gm", CURRENT_BAND), ("cgg", CAPACITANCE_BAND), 
 # Listed misses, each run by its own expected-to-fail test below (run
 # G6). The pull-up just above its 0.25 um length bin edge is read with a
 # slope taken across the edge, where the kit's fit jumps: +4.2 % to
-# +10.8 % on id at four corners, and +3.2 % at L 0.16 um at ss_cold. In
+# +10.8 % on id and gm at four corners, and +3.2 % at L 0.16 um at
+# ss_cold. In
 # weak inversion within a few kT/q of triode at ff_hot, log(id) bends
 # between the drain points 0.05 V and 0.1 V, and L 0.46 um is read across
 # the 0.5 um bin edge: -3.6 % (nfet_01v8_lvt), -5.8 % (nfet_01v8) and
 # -3.7 % (pfet_01v8) on gm.
-LISTED = {(PULL_UP, "moderate"): "pfet_01v8 just above the 0.25 um length bin edge, near threshold",
-          (PULL_UP, "short"): "pfet_01v8 in the first length bin at ss_cold"}
+LISTED = {(PULL_UP, "moderate", corner) for corner in (("tt", 27.0), ("ss", -40.0), ("ff", -40.0), ("ff", 125.0))}
+LISTED |= {(PULL_UP, "short", ("ss", -40.0))}
 LISTED_WIDTHS = {(NFET_LVT, "weak", "ff"), (SWITCH, "weak", "ff"), (PULL_UP, "weak", "ff")}
 
 
@@ -143,17 +144,16 @@ def misses_of(name, process, temp, points, bands, folder):
 @pytest.mark.parametrize("name", list(tables.DEVICES))
 def test_lookup_agrees_with_operating_point(name, process, temp, tmp_path):
     # A swapped corner, a missing log axis or a PMOS sign would each miss by far more than 3 %
-    points = {label: point for label, point in POINTS[name].items() if (name, label) not in LISTED}
+    points = {label: point for label, point in POINTS[name].items() if (name, label, (process, temp)) not in LISTED}
     misses = misses_of(name, process, temp, points, BANDS, tmp_path)
     assert not misses, "; ".join(misses)
 
 
 @pytest.mark.xfail(strict=False, reason="listed misses of the table grid in length and drain voltage")
-@pytest.mark.parametrize("name, label", list(LISTED), ids=[f"{name[14:]}-{label}" for name, label in LISTED])
-def test_listed_lookup_misses(name, label, tmp_path):
-    misses = []
-    for process, temp in CORNERS:
-        misses += misses_of(name, process, temp, {label: POINTS[name][label]}, BANDS, tmp_path / process / f"{temp:g}")
+@pytest.mark.parametrize("name, label, corner", sorted(LISTED),
+                         ids=[f"{name[14:]}-{label}-{p}_{t:g}" for name, label, (p, t) in sorted(LISTED)])
+def test_listed_lookup_misses(name, label, corner, tmp_path):
+    misses = misses_of(name, *corner, {label: POINTS[name][label]}, BANDS, tmp_path)
     assert not misses, "; ".join(misses)
 
 

@@ -28,7 +28,7 @@ def errors(name, process, temp, points, kind, folder):
     found = []
     for (label, point), reference in zip(points.items(), expected):
         for quantity in QUANTITIES:
-            listed = ((name, label) in LISTED if kind == "off-grid"
+            listed = ((name, label, (process, temp)) in LISTED if kind == "off-grid"
                       else (name, label.split()[-1], process) in LISTED_WIDTHS)
             found.append((quantity, table.lookup(quantity, *point) / reference[quantity] - 1,
                           f"{label}, {process} {temp:g} C", listed))
