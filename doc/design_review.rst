@@ -674,6 +674,6 @@ below. The others (G1 and G3 to G5) are for the steps that build the path and th
      - One core-minute budget for the whole plan, measured where it can be; where it does not close,
        the row ``kantri:ci_time`` stands in ``signoff/pending`` with the figures.
      - The README's CI budget (section 4) and the 2-core clean-clone runs B1 and B2.
-     - Today's CI takes 16 min 12 s on 2 cores (run B1, 35 core-minutes by part in run B2). The
+     - Today's CI takes 15 min 24 s on 2 cores (run B1, 35 core-minutes by part in run B2). The
        whole plan's estimate is about 257 core-minutes, about 128 min on 2 cores, so
        ``kantri:ci_time`` is open.

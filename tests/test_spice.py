@@ -2,6 +2,8 @@
 # test_spice.py : ngspice runner and its failures
 # ------------------------------------------------------------------
 
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from kantri import spice
@@ -78,7 +80,13 @@ def test_pool_takes_the_cores_this_process_may_use(monkeypatch):
     monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1})
     assert spice.cores() == 2
     seen = []
-    monkeypatch.setattr(spice, "ThreadPoolExecutor", lambda max_workers: seen.append(max_workers) or
-                        __import__("concurrent.futures").futures.ThreadPoolExecutor(max_workers))
+
+    def pool(max_workers):
+        seen.append(max_workers)
+        return ThreadPoolExecutor(max_workers)
+
+    monkeypatch.setattr(spice, "ThreadPoolExecutor", pool)
     results, failures = spice.parallel({"one": lambda: 1}, None, "test", lambda line: None)
     assert results == {"one": 1} and not failures and seen == [2]
+    spice.parallel({"one": lambda: 1}, 3, "test", lambda line: None)
+    assert seen == [2, 3]

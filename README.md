@@ -57,8 +57,8 @@ The runs behind the figures are given below.
 
 | run | what was run |
 |---|---|
-| B1 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`: 16 min 12 s, exit 0, 444 passed, 12 expected failures, `SIGNOFF OPEN` |
-| B2 | the same clone's parts one by one under `taskset -c 0,1` (`make setup`, `tables`, `pelgrom`, `netlist layout check-layout`, `test`, `signoff`), each timed |
+| B1 | `.ci/run` on a clean clone of commit 1548a29 with an empty HOME under `taskset -c 0,1`: 15 min 24 s, exit 0, 444 passed, 15 expected failures, `SIGNOFF OPEN` (16 min 12 s on commit 8af5e74) |
+| B2 | a clean clone of commit 8af5e74, its parts one by one under `taskset -c 0,1` (`make setup`, `tables`, `pelgrom`, `netlist layout check-layout`, `test`, `signoff`), each timed |
 | B3 | `benches/study/run_times.py` on one core: the W8 path with ec_bias on its schematic takes 2.02 s a simulated us at a 0.2 ns step (delay run) and 0.35 s at a 2 ns step (trip Monte Carlo, 1.00 s a sample); the stage, delay and offset equations take 1.1 s, 8.6 s and 8.8 s a corner |
 | B4 | `signoff sim signoff/echo_comparator.toml stage1 --corner ss_hot --samples 0` with and without `--schematic` on one core: the ngspice run takes 5.2 s on the extracted netlists and 1.4 s on the schematic, 3.7 times as long |
 
@@ -69,9 +69,9 @@ A block run is taken as two W8 paths on extracted netlists, 7.4 times the path's
 | set-up, netlists, layouts, own layout check | 1 | run B2: 8 s and 11 s | 0.6 |
 | gm/ID and load tables | 23 processes | run B2: 6 min 14 s | 12.5 |
 | Pelgrom fit | 16 processes | run B2: 18 s | 0.6 |
-| tests | 444 and 12 expected failures, one worker a core | run B2: 5 min 50 s | 11.7 |
+| tests | 444 and 15 expected failures, one worker a core | run B2: 5 min 50 s | 11.7 |
 | sign-off of stage 1 and ec_bias: 5 corners, 60 mismatch samples, 6 faults | about 80 | run B2: 5 min | 10.0 |
-| **today, measured** | | run B1: 16 min 12 s for the whole `.ci/run` | **35** |
+| **today, measured** | | run B1: 15 min 24 s for the whole `.ci/run` | **35** |
 | `kantri size` in CI | 1 | target; at today's equation cost a candidate takes 93 s at five corners, so 400 candidates would take 620 core-minutes | 10 |
 | DRC, LVS, extraction and LEF of the block | 1 | today's two cells take 25 s; the block is about ten times their area | 5 |
 | offset rows, both paths | 60 | 20 samples at three corners, 5 us at 2 ns | 13 |
