@@ -3,14 +3,15 @@
 # ------------------------------------------------------------------
 # Run from the project root:
 #   python3 benches/study/width_study.py [folder]
-# One DC sweep a device and corner holds many widths in each piece of
-# the kit's width fit, each just below every upper edge too. It prints
+# The table deck of each device and corner is run on many widths in each
+# piece of the kit's width fit, and just below every upper edge. It prints
 # the jump at each edge and the worst error of two ways to read a width
 # inside a piece: straight between the piece's own ends (in log W), and
 # through its ends and middle (quadratic in 1/W on log(q/W)).
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,7 @@ CORNERS = (("tt", 27.0), ("ss", -40.0), ("ff", 125.0))
 LENGTHS = {"sky130_fd_pr__nfet_01v8": (0.15, 0.5), "sky130_fd_pr__pfet_01v8": (0.15, 0.5)}
 SIGNAL_LENGTHS = (0.5, 2.0)
 VDS = (0.05, 0.6)
+BODY = (0.0, 0.2)
 QUANTITIES = ("id", "gm", "gds")
 TOP = 10.0
 STEPS = 9
@@ -41,35 +43,22 @@ def widths(name):
 
 
 def sweep(name, process, temp, folder):
-    """{quantity: array [width, length, vds, vgs]} of one DC sweep, magnitudes."""
-    device = tables.device(name)
-    sign = device.polarity
-    found_widths, lengths = widths(name), LENGTHS.get(name, SIGNAL_LENGTHS)
-    lines = ["vg g 0 dc 0", "vb b 0 dc 0"] + [f"vd{index} d{index} 0 {sign * vds:g}" for index, vds in enumerate(VDS)]
-    saves = []
-    for w_index, w in enumerate(found_widths):
-        for l_index, l in enumerate(lengths):
-            for d_index in range(len(VDS)):
-                instance = tables.instance(w_index, l_index, d_index)
-                area, perimeter = w * tables.DIFFUSION, 2 * (w + tables.DIFFUSION)
-                lines.append(f"{instance} d{d_index} g 0 b {name} w={w:g} l={l:g} nf=1 "
-                             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
-                saves += [f"@{tables.inner(device, instance)}[{quantity}]" for quantity in QUANTITIES]
-    lines += [".control", "set filetype=binary"]
-    lines += ["save " + " ".join(saves[start:start + 24]) for start in range(0, len(saves), 24)]
-    lines += [f"dc vg 0 {sign * 1.2:g} {sign * 0.01:g}", "write dc.raw", ".endc"]
-    spice.run("\n".join(lines), folder, process=process, temp=temp)
-    vectors = spice.read_raw(Path(folder) / "dc.raw")
-    shape = (len(found_widths), len(lengths), len(VDS), len(tables.VGS))
-    data = {quantity: np.empty(shape) for quantity in QUANTITIES}
-    for w_index in range(len(found_widths)):
-        for l_index in range(len(lengths)):
-            for d_index in range(len(VDS)):
-                instance = tables.instance(w_index, l_index, d_index)
-                for quantity in QUANTITIES:
-                    data[quantity][w_index, l_index, d_index] = np.abs(
-                        tables.operating(vectors, device, instance, quantity))
-    return np.array(found_widths), data
+    """{quantity: array [width, length, vds, vgs]} from the table deck on the study's widths, magnitudes.
+
+    The deck and its reader are those of kantri tables, so the study sees
+    exactly what a table would hold at these widths.
+    """
+    device = replace(tables.device(name), widths=tuple(widths(name)), lengths=LENGTHS.get(name, SIGNAL_LENGTHS),
+                     vsb=BODY, noise=False)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(tables.transistor_deck(device, process, temp))
+    spice.execute(deck, timeout=3600)
+    data, _ = tables.parse_transistor(folder, device)
+    drains = [tables.VDS.index(vds) for vds in VDS]
+    return np.array(device.widths), {quantity: data[tables.QUANTITIES.index(quantity), :, :, 0][:, :, drains]
+                                     for quantity in QUANTITIES}
 
 
 def quadratic(x, y, at):
