@@ -462,7 +462,8 @@ below. The first column names each one here.
    * - N3
      - With az closed, the gates' common mode settles with Cin (Ron + R), about 0.6 us, not with
        the differential time constant, so after power-up the first minimum auto-zero leaves the
-       common mode up to 13 mV from its level.
+       common mode up to 13 mV from its level with the inputs' common mode rising from 0 V with
+       the supply, and more when the TGC's common mode is already up.
      - low
      - None in the cell. The offset is differential and settles with 59 ns to 135 ns; the
        common-mode error shifts only the headroom of the first receive phase, and each later
@@ -478,12 +479,13 @@ below. The first column names each one here.
      - Listed under ``study:crossings``.
    * - N5
      - At ss, 125 C with res low the bias settles in 1.02 us, past the 1 us of a first minimum
-       auto-zero.
+       auto-zero. The figure holds the bench's eight extra tail drains at 0.95 V from the start of
+       the ramp; with tail drains rising with the supply, as in the block, ff_hot misses as well.
      - low
      - Open. A smaller decap would settle faster at the cost of phase margin at ff, -40 C with
        res high.
      - Crossing study (run X1).
-     - Listed under ``study:crossings``.
+     - Listed under ``study:crossings``; the ff_hot case has no bench.
    * - N6
      - The ideal stand-in's replica ran at a VSD of 0.8 V against 0.16 V in the stage tail, so
        the stage drew 13 % less than the replica and sat at 0.347 V at ss_cold.

@@ -159,7 +159,9 @@ at DC through a large inductor and takes the test signal through a large capacit
 units load ``vbp``. The loop gain is -v(vbp) / v(gate), and the margin is read where its
 magnitude crosses 1 (``kantri.measure.phase_margin``). The settling, the current (from vdd and
 ``ibias``) and the tail unit current come from the bench ``stage1`` of the ``ec_preamp``
-datasheet, where the supply and ``ibias`` ramp up together in 1 us. The tail unit column is a
+datasheet, where the supply and ``ibias`` ramp up together in 1 us. The settling is that of eight
+extra tail units whose drains the bench holds at 0.95 V from the start of the ramp, above the
+supply while it ramps; section 6 gives what that condition leaves out. The tail unit column is a
 quarter of the stage 1 tail.
 
 .. list-table::
@@ -218,7 +220,8 @@ follow the resistors, so the current is highest at ff_cold with res low.
 ================
 
 On the schematic (run S3, ``signoff sim signoff/echo_comparator.toml bias_loop --schematic`` and
-the same for ``stage1``) the loop has 84 to 88 degrees, as given below.
+the same for ``stage1``) the loop has 84 to 88 degrees, as given below. The settling is measured
+as in section 4, with the eight extra tail drains held at 0.95 V from the start of the ramp.
 
 .. list-table::
    :header-rows: 1
@@ -264,19 +267,30 @@ to 1.38 MHz.
 
 The loop starts from power-up without help. With the supply and ``ibias`` ramping together in
 1 us, a tail unit at a fixed drain is within 1 % of its final current 0.32 us to 0.70 us after
-the supply reaches 1.2 V (run S2, row ``bias_settle``, at most 1 us, before a first auto-zero of
-the minimum length ends). The test ``test_bias_has_one_operating_point`` starts the cell with
-every node at 0 V and ``vbp`` held at 0 V or at vdd, at tt, ss_cold and ff_hot, and finds the
-same replica level each time, so no second state exists at those corners.
+the supply reaches 1.2 V (run S2, row ``bias_settle``, at most 1 us).
+
+These figures hold only under the bench's condition. The bench ``stage1`` holds the drains of its
+eight extra tail units at 0.95 V from the start of the ramp, so until the supply passes 0.95 V
+they sit above it, with their drain-to-well junctions forward-biased, and their charge sets where
+``vbp`` starts when the supply reaches 1.2 V. No stage holds a tail that way: in the block a
+tail's drain is its pair's common source, which rises with the supply. With tail drains that rise
+with the supply the bias settles more slowly, and with the bench's ideal ``ibias`` source it fails
+the 1 us of row ``bias_settle`` at ff_hot, so a first auto-zero of the minimum 1 us can end before
+the tails have settled. The project has no bench for that condition, and row ``bias_settle``
+passes in run S2 only under the held drains.
+
+The test ``test_bias_has_one_operating_point`` starts the cell with every node at 0 V and ``vbp``
+held at 0 V or at vdd, at tt, ss_cold and ff_hot, and finds the same replica level each time, so
+no second state exists at those corners.
 
 7 Crossings
 ===========
 
 The bias was also run at eight crossings outside CI, on the extracted netlists (run X1 of the
 ``ec_preamp`` datasheet, section 9). The phase margin is 72.8 degrees to 85.5 degrees, lowest at
-ff, -40 C with res high. The settling is 0.21 us to 1.02 us, and at ss, 125 C with res low it
-misses the 1 us of the row by 20 ns. That case stands under ``study:crossings`` in
-``signoff/pending``.
+ff, -40 C with res high. The settling, with the tail drains held as in section 4, is 0.21 us to
+1.02 us, and at ss, 125 C with res low it misses the 1 us of the row by 20 ns. That case stands
+under ``study:crossings`` in ``signoff/pending``.
 
 8 Layout
 ========

@@ -109,12 +109,12 @@ The devices and their sizes are given below. Widths and lengths are of one unit.
 The figures below are from the bench ``stage1`` (``benches/stage1.sp``) on the extracted netlists
 of ``ec_preamp`` and ``ec_bias`` at the five corners of the specification, with their res and cap
 corners, in run S2 (``signoff run signoff/echo_comparator.toml``, signoff 1.6c). The bench
-ramps vdd and the 1 uA of ``ibias`` from 0 in 1 us with ``az`` high, auto-zeroes until 3.5 us,
-then releases. The gain is the change of ``outp - outn`` 1 us after a 1 mV step of
-``inp - inn`` at 5.1 us, with each output loaded by Cc (0.3 pF MiM) into a stage 2 pair gate
-(2 x W 1.25 L 0.5 um) that is released 50 ns after stage 1. The time constant is the time to 63 %
-of that step, measured from the middle of its 1 ns edge, and the bandwidth is 1 / (2 pi tau). The
-tail load of ``vbp`` is that of both paths (24 units).
+ramps vdd, the 1 uA of ``ibias`` and the inputs' common mode from 0 in 1 us with ``az`` high,
+auto-zeroes until 3.5 us, then releases. The gain is the change of ``outp - outn`` 1 us after a
+1 mV step of ``inp - inn`` at 5.1 us, with each output loaded by Cc (0.3 pF MiM) into a stage 2
+pair gate (2 x W 1.25 L 0.5 um) that is released 50 ns after stage 1. The time constant is the
+time to 63 % of that step, measured from the middle of its 1 ns edge, and the bandwidth is
+1 / (2 pi tau). The tail load of ``vbp`` is that of both paths (24 units).
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +270,10 @@ the time for the stored difference ``gp - gn`` to fall to 1/e of its jump. The b
 when a tail unit at a fixed drain stays within 1 % of its current at 2.5 us, and the outputs are
 settled when their common mode stays within 1 % of its level at the end of ``az``, each measured
 from vdd reaching 1.2 V. The last column is the common mode 1 us after the supply, against its
-level at the end of ``az``. The figures below are from run S2.
+level at the end of ``az``. The figures below are from run S2, with the inputs' common mode rising
+from 0 V with the supply and the drains of the bench's eight extra tail units held at 0.95 V from
+the start of the ramp. The bias settles more slowly with tail drains that rise with the supply, as
+in the block (``ec_bias`` datasheet, section 6).
 
 .. list-table::
    :header-rows: 1
@@ -311,10 +314,14 @@ The differential time constant is 59 ns to 135 ns, so the minimum 1 us auto-zero
 of them. The common mode of the gates settles more slowly, with Cin (Ron + R), about 0.6 us,
 because the tail holds the sum of the side currents and the common-mode loop has almost no gain.
 After power-up the outputs' common mode therefore reaches 1 % of its level 0.76 us to 1.76 us
-after the supply, although the bias has settled in 0.32 us to 0.70 us. A first auto-zero of the
-minimum 1 us leaves it up to 13 mV from its level (ss_cold). That shifts the headroom of the
-first receive phase by as much, and no differential figure. Later auto-zeros start from the
-settled level.
+after the supply, later than the bias in the table. With the inputs' common mode rising from 0 V
+with the supply, a first auto-zero of the minimum 1 us leaves it up to 13 mV from its level
+(ss_cold). When the TGC's outputs already sit at their common mode while the comparator's supply
+ramps, as when the TGC is powered first, Cin settles from a larger error: the outputs settle
+later, the first minimum auto-zero leaves a common-mode error larger than 13 mV, and the
+auto-zero time constant read at 2.5 us moves, because its step lands in the unsettled common
+mode. The project has no bench for that condition. Either error shifts the headroom of the first
+receive phase by as much. Later auto-zeros start from the settled level.
 
 7 Switches
 ==========
