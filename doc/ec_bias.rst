@@ -159,10 +159,9 @@ at DC through a large inductor and takes the test signal through a large capacit
 units load ``vbp``. The loop gain is -v(vbp) / v(gate), and the margin is read where its
 magnitude crosses 1 (``kantri.measure.phase_margin``). The settling, the current (from vdd and
 ``ibias``) and the tail unit current come from the bench ``stage1`` of the ``ec_preamp``
-datasheet, where the supply and ``ibias`` ramp up together in 1 us. The settling is that of eight
-extra tail units whose drains the bench holds at 0.95 V from the start of the ramp, above the
-supply while it ramps; section 6 gives what that condition leaves out. The tail unit column is a
-quarter of the stage 1 tail.
+datasheet, where the supply and ``ibias`` ramp up together in 1 us. The settling holds only with
+the bench's extra tail drains held as section 6 describes. The tail unit column is a quarter of
+the stage 1 tail.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +220,7 @@ follow the resistors, so the current is highest at ff_cold with res low.
 
 On the schematic (run S3, ``signoff sim signoff/echo_comparator.toml bias_loop --schematic`` and
 the same for ``stage1``) the loop has 84 to 88 degrees, as given below. The settling is measured
-as in section 4, with the eight extra tail drains held at 0.95 V from the start of the ramp.
+as in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +287,7 @@ no second state exists at those corners.
 
 The bias was also run at eight crossings outside CI, on the extracted netlists (run X1 of the
 ``ec_preamp`` datasheet, section 9). The phase margin is 72.8 degrees to 85.5 degrees, lowest at
-ff, -40 C with res high. The settling, with the tail drains held as in section 4, is 0.21 us to
+ff, -40 C with res high. The settling, with the tail drains held as in section 6, is 0.21 us to
 1.02 us, and at ss, 125 C with res low it misses the 1 us of the row by 20 ns. That case stands
 under ``study:crossings`` in ``signoff/pending``.
 

@@ -271,9 +271,8 @@ when a tail unit at a fixed drain stays within 1 % of its current at 2.5 us, and
 settled when their common mode stays within 1 % of its level at the end of ``az``, each measured
 from vdd reaching 1.2 V. The last column is the common mode 1 us after the supply, against its
 level at the end of ``az``. The figures below are from run S2, with the inputs' common mode rising
-from 0 V with the supply and the drains of the bench's eight extra tail units held at 0.95 V from
-the start of the ramp. The bias settles more slowly with tail drains that rise with the supply, as
-in the block (``ec_bias`` datasheet, section 6).
+from 0 V with the supply. The bias figures hold only with the bench's extra tail drains held as
+the ``ec_bias`` datasheet, section 6, describes; in the block the bias settles more slowly.
 
 .. list-table::
    :header-rows: 1
